@@ -1,0 +1,30 @@
+# kavel-therm: the team's targets. Benches run through signoff (sim while designing, run to sign off).
+CONFIG  := signoff/kavel_therm.toml
+CORNER  ?= tt
+VDD     ?= 1.8
+SIM     := signoff sim $(CONFIG)
+
+.PHONY: typ sweep-temp ripple test signoff lock clean
+
+# The whole sensor at 27 degC with the counter (d_cosim, WINDOW 8): frequency, core current, count.
+typ: cosim
+	$(SIM) typ --corner tt
+
+# Frequency at the six temperatures (and 20 degC), the slope s and the trim error, at one corner.
+sweep-temp:
+	$(SIM) trim --corner $(CORNER) --samples 0 --at vdd=$(VDD)
+
+ripple:
+	$(SIM) ripple --corner tt
+
+# The tests: the RTL bench, then every sign-off check (its last line is the verdict).
+test: rtl-test cosim
+	signoff run $(CONFIG)
+
+signoff: cosim
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build
+
+include rtl/rtl.mk

@@ -1,0 +1,263 @@
+#!/usr/bin/env python3
+"""kavel-therm bench readings: one post script for every transistor bench.
+
+A deck simulates and writes its waveforms with wrdata (single time scale, vector names on the
+first line) into its run folder; this script turns them into the figures that the bench prints,
+as 'name = number' lines. A reading is N whole ring periods over the time between the first and
+the last interpolated rising crossing of OSC inside its window, never a count of edges (R9).
+A window prints no figure, and the script exits non-zero, when its ring is dead, stalled or too
+slow (fewer edges than 100 kHz gives, a period over 1.5 times the window's median, or no edge
+within 1.5 medians of either end), or when the core current is outside its band.
+
+    python3 benches/kt_read.py BENCH        (run in the deck's folder, or $SIGNOFF_DIR)
+"""
+import math
+import os
+import sys
+
+OSC_VTH = 0.8             # V: OSC is rail to rail on VDD; any mid level reads the same periods
+F_FLOOR = 100e3           # Hz: the specification's lowest ring frequency
+ICORE_BAND = (30e-9, 600e-9)   # A: I(VDDB) of a live core with the kick off (tt about 140 nA)
+T32 = 1.0 / 32768         # s: one cycle of the 32.768 kHz clock
+WINDOW = 8 * T32          # s: the transistor runs' window, 244.14 us
+SETTLE = 30e-6            # s: settling before the first window
+TRIM_TEMPS = (0, 15, 20, 30, 50, 70, 85)
+ROW_TEMPS = (0, 15, 30, 50, 70, 85)
+# One-point trim (stretch row): the slope held fixed at its typical design value, dln(f)/dT in
+# 1/K, measured by `signoff sim signoff/kavel_therm.toml trim --corner tt --samples 0`.
+SLOPE_TYP = float(os.environ.get("KT_SLOPE_TYP", "nan"))
+
+
+class NoReading(Exception):
+    """A window or a run that must print no figure."""
+
+
+def load(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.exists(path):
+        raise NoReading(f"{path} was not written: the simulation did not finish")
+    with open(path) as fh:
+        names = fh.readline().split()
+        cols = [[] for _ in names]
+        for line in fh:
+            parts = line.split()
+            if len(parts) != len(names):
+                raise NoReading(f"{path}: unparsed line {line.strip()!r}")
+            for col, val in zip(cols, parts):
+                col.append(float(val))
+    if not cols or len(cols[0]) < 2:
+        raise NoReading(f"{path}: no data")
+    return {name.lower(): col for name, col in zip(names, cols)}
+
+
+def rising(t, v, vth=OSC_VTH):
+    """Interpolated times at which v rises through vth."""
+    out = []
+    for i in range(1, len(t)):
+        if v[i - 1] < vth <= v[i]:
+            out.append(t[i - 1] + (vth - v[i - 1]) * (t[i] - t[i - 1]) / (v[i] - v[i - 1]))
+    return out
+
+
+def freq(t, v, a, b, what):
+    """Mean ring frequency over [a, b]: whole periods between the first and last crossing."""
+    c = [x for x in rising(t, v) if a <= x <= b]
+    need = math.floor(F_FLOOR * (b - a))
+    if len(c) < need:
+        raise NoReading(f"{what}: {len(c)} edges in the window, fewer than the {need} of 100 kHz")
+    periods = sorted(c[i + 1] - c[i] for i in range(len(c) - 1))
+    med = periods[len(periods) // 2]
+    if periods[-1] > 1.5 * med or c[0] - a > 1.5 * med or b - c[-1] > 1.5 * med:
+        raise NoReading(f"{what}: the ring stalls inside the window")
+    return (len(c) - 1) / (c[-1] - c[0])
+
+
+def mean(t, y, a, b):
+    """Time average of y over [a, b] (trapezoids on the simulator's own points)."""
+    acc = 0.0
+    for i in range(1, len(t)):
+        lo, hi = max(t[i - 1], a), min(t[i], b)
+        if hi <= lo:
+            continue
+        dt = t[i] - t[i - 1]
+        ylo = y[i - 1] + (y[i] - y[i - 1]) * (lo - t[i - 1]) / dt
+        yhi = y[i - 1] + (y[i] - y[i - 1]) * (hi - t[i - 1]) / dt
+        acc += 0.5 * (ylo + yhi) * (hi - lo)
+    if t[0] > a or t[-1] < b:
+        raise NoReading(f"waveform does not cover {a:g} to {b:g} s")
+    return acc / (b - a)
+
+
+def core_current(d, a, b, what):
+    """Mean I(VDDB) over [a, b], inside the band of a live core."""
+    i = mean(d["time"], d["i(vmb)"], a, b)
+    if not ICORE_BAND[0] <= i <= ICORE_BAND[1]:
+        raise NoReading(f"{what}: core current {i * 1e9:.1f} nA outside its band")
+    return i
+
+
+def window_f(path, a, b, what):
+    """Frequency over [a, b] of a run file, gated by the core current."""
+    d = load(path)
+    core_current(d, a, b, what)
+    return freq(d["time"], d["v(osc)"], a, b, what)
+
+
+def slope_per_k(f30, f70):
+    """The same corner's slope from its own two-point trim, in Hz per K."""
+    s = (f70 - f30) / 40.0
+    if s == 0:
+        raise NoReading("zero slope: no shift can be read in degC")
+    return s
+
+
+def shift_bench(prefix):
+    """supply and ripple: the shift of the reading between two windows, in degC.
+
+    Windows 1 and 2 are the two clean (or 1.62 V) windows back to back after settling; they
+    must agree within 0.01%. Window 3 is read after the change and at least 200 us of settling.
+    """
+    s = slope_per_k(window_f("slope_30", SETTLE, SETTLE + WINDOW, "slope at 30 degC"),
+                    window_f("slope_70", SETTLE, SETTLE + WINDOW, "slope at 70 degC"))
+    d = load(f"{prefix}.txt")
+    t, osc = d["time"], d["v(osc)"]
+    w1, w2 = SETTLE, SETTLE + WINDOW
+    w3 = t[-1] - WINDOW
+    f1 = freq(t, osc, w1, w1 + WINDOW, "window 1")
+    f2 = freq(t, osc, w2, w2 + WINDOW, "window 2")
+    f3 = freq(t, osc, w3, t[-1], "window 3")
+    i2 = core_current(d, w2, w2 + WINDOW, "window 2")
+    i3 = core_current(d, w3, t[-1], "window 3")
+    if abs(f2 / f1 - 1) > 1e-4:
+        raise NoReading(f"the two first windows differ by {abs(f2 / f1 - 1) * 100:.4f}%: not settled")
+    print(f"slope_pct_k = {100 * s / f2:.4f}")
+    print(f"f_before_khz = {f2 / 1e3:.4f}")
+    print(f"f_after_khz = {f3 / 1e3:.4f}")
+    print(f"icore_shift_pct = {100 * (i3 / i2 - 1):.4f}")
+    v2 = mean(t, d["v(vreg)"], w2, w2 + WINDOW)
+    v3 = mean(t, d["v(vreg)"], w3, t[-1])
+    print(f"vreg_shift_mv = {1e3 * (v3 - v2):.4f}")
+    print(f"shift_c = {(f3 - f2) / s:.4f}")
+
+
+def osc():
+    f = window_f("osc.txt", SETTLE, SETTLE + WINDOW, "window")
+    d = load("osc.txt")
+    i = core_current(d, SETTLE, SETTLE + WINDOW, "window")
+    print(f"icore_na = {i * 1e9:.3f}")
+    print(f"vreg_v = {mean(d['time'], d['v(vreg)'], SETTLE, SETTLE + WINDOW):.5f}")
+    print(f"freq_khz = {f / 1e3:.4f}")
+
+
+def typ():
+    """One conversion: COUNT against the ring frequency over the counted window.
+
+    kt_ctrl opens its window at the third CLK32K rising edge after START's rising edge (35 us in
+    the deck) and closes it 8 cycles later; COUNT is the number of OSC rising edges in between."""
+    d = load("typ.txt")
+    t = d["time"]
+    edges = [x for x in rising(t, d["v(clk32k)"], 0.5 * max(d["v(clk32k)"])) if x > 35e-6]
+    if len(edges) < 11:
+        raise NoReading("fewer than 11 CLK32K edges after START")
+    a, b = edges[2], edges[10]
+    f = freq(t, d["v(osc)"], a, b, "counted window")
+    i = core_current(d, a, b, "counted window")
+    if d["v(done)"][-1] < 0.5:
+        raise NoReading("DONE did not rise")
+    count = sum(2 ** k for k in range(12) if d[f"v(c{k})"][-1] > 0.5)
+    print(f"freq_khz = {f / 1e3:.4f}")
+    print(f"icore_na = {i * 1e9:.3f}")
+    print(f"vreg_v = {mean(t, d['v(vreg)'], a, b):.5f}")
+    print(f"count = {count}")
+    print(f"count_err = {count - f * (b - a):.4f}")
+
+
+def power():
+    d = load("power.txt")
+    a, b = SETTLE, SETTLE + WINDOW
+    f = freq(d["time"], d["v(osc)"], a, b, "window")
+    i = core_current(d, a, b, "window")
+    p = mean(d["time"], [v * (ib + id_) for v, ib, id_ in
+                         zip(d["v(rail)"], d["i(vmb)"], d["i(vmd)"])], a, b)
+    print(f"freq_khz = {f / 1e3:.4f}")
+    print(f"icore_na = {i * 1e9:.3f}")
+    print(f"idd_na = {mean(d['time'], d['i(vmd)'], a, b) * 1e9:.3f}")
+    print(f"power_uw = {p * 1e6:.4f}")
+
+
+def settle_time(path, t0):
+    """Start-up time from t0 (R11), in s.
+
+    The final core current is the mean of the last 100 us; the 100 us before must agree within
+    1%, the kick must be off there, and the ring must run over the last window. t is the first
+    time after which I(VDDB) stays within +-10% of the final value, and after which OSC runs
+    with no stall to the end.
+    """
+    d = load(path)
+    t, i = d["time"], d["i(vmb)"]
+    tend = t[-1]
+    final = mean(t, i, tend - 100e-6, tend)
+    before = mean(t, i, tend - 200e-6, tend - 100e-6)
+    if abs(before / final - 1) > 0.01:
+        raise NoReading(f"core current not settled at the end ({before:g} then {final:g} A)")
+    core_current(d, tend - 100e-6, tend, "last 100 us")
+    kick_off(d, tend - 100e-6, tend)
+    freq(t, d["v(osc)"], tend - WINDOW, tend, "last window")
+    t_i = t0
+    for k in range(len(t) - 1, 0, -1):
+        if t[k] < t0:
+            break
+        if abs(i[k] / final - 1) > 0.1:
+            t_i = t[k + 1] if k + 1 < len(t) else tend
+            break
+    c = [x for x in rising(t, d["v(osc)"]) if x >= t0]
+    period = 1.0 / freq(t, d["v(osc)"], tend - WINDOW, tend, "last window")
+    t_o = c[0]
+    for k in range(len(c) - 1, 0, -1):
+        if c[k] - c[k - 1] > 3 * period:
+            t_o = c[k]
+            break
+    return max(t_i, t_o) - t0
+
+
+def startup():
+    print(f"t_us = {settle_time('startup.txt', 0.0) * 1e6:.2f}")
+
+
+def brownout():
+    print(f"t_us = {settle_time('brownout.txt', 2.06e-3) * 1e6:.2f}")
+
+
+def trim():
+    """Per-sample two-point trim at 30 and 70 degC, read at the row temperatures.
+
+    The reading maps to temperature linearly in the ring period 1/f (see TRIM_IN_PERIOD)."""
+    f = {T: window_f(f"trim_{T}", SETTLE, SETTLE + WINDOW, f"{T} degC") for T in TRIM_TEMPS}
+    for T in TRIM_TEMPS:
+        print(f"f{T}_khz = {f[T] / 1e3:.4f}")
+    s = (f[70] - f[30]) / (40 * f[50])
+    print(f"slope_pct_k = {100 * s:.4f}")
+    for T in ROW_TEMPS:
+        print(f"error_c = {reading(f[T], f[30], f[70]) - T:.4f}")
+    for T in (20, 30, 50, 70):
+        print(f"error_20_70_c = {reading(f[T], f[30], f[70]) - T:.4f}")
+    if not math.isnan(SLOPE_TYP):
+        for T in ROW_TEMPS:
+            print(f"error_1pt_c = {50 + math.log(f[T] / f[50]) / SLOPE_TYP - T:.4f}")
+
+
+def reading(fx, f30, f70):
+    """Two-point trim: temperature from the reading, linear in the ring period."""
+    return 30 + 40 * (1 / f30 - 1 / fx) / (1 / f30 - 1 / f70)
+
+
+BENCHES = {"typ": typ, "osc": osc, "trim": trim, "power": power, "startup": startup, "brownout": brownout,
+           "supply": lambda: shift_bench("step"), "ripple": lambda: shift_bench("ripple")}
+
+if __name__ == "__main__":
+    os.chdir(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        BENCHES[sys.argv[1]]()
+    except NoReading as e:
+        print(f"no figure: {e}")
+        sys.exit(1)

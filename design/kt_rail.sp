@@ -1,0 +1,27 @@
+* kt_rail: the local ring rail near 1.0 V (VREG) for kavel-therm.
+* IU_RAIL (about 20 nA, sourced from kt_ptat's long-L pfet) runs down two diode-connected
+* nfet_01v8 in series; their stack sets VG, the gate of an nfet_01v8_lvt source follower whose
+* drain is VDD and whose source is VREG. The follower sits in an isolated p-well (deep n-well in
+* layout) with its body on VREG, so it has no body effect (R2). The follower only sources: VREG
+* relaxes down through its own load (the ring, restoring inverters).
+* Operating point (scratch sweep, ideal 20 nA in and 80 nA load): VREG 0.948 V and VG 1.322 V at
+* tt 27 degC; VG 1.444 V at fs 0 degC 1.62 V, the tallest case, under the 1.45 V headroom line.
+.subckt kt_rail VDD VSS IU_RAIL VREG
+* Diode stack: minimum width and long L put each diode near threshold at 20 nA, so two of them
+* lift VG to about 1.3 V; long L also keeps their own mismatch and leakage small.
+XD1 IU_RAIL IU_RAIL MID VSS sky130_fd_pr__nfet_01v8 W=0.42 L=16 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XD2 MID MID VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=16 as=0.122 ad=0.122 ps=1.42 pd=1.42
+* Follower: W/L = 8/8 puts it in weak inversion at the ring's 60 to 100 nA, Vgs about 0.37 V,
+* so VREG sits 0.95 V at tt; L = 8 keeps DIBL to about 2 mV of VREG over the 1.62 to 1.98 V step.
+XF VDD IU_RAIL VREG VREG sky130_fd_pr__nfet_01v8_lvt W=8 L=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
+* VREG decoupling: 30 x 30 um MIM (about 1.8 pF) holds the rail against the ring's and the
+* restoring inverters' switching charge; drawn over the devices, so it costs no area.
+XCR VREG VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+* VG filter: 10 x 10 um MIM (about 0.2 pF) against the follower's Cgd coupling of VDD ripple;
+* with the diodes' about 2 MOhm at 20 nA it corners near 0.4 MHz, under the 1 MHz ripple.
+XCG IU_RAIL VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+* estimated wire loads until drawn
+CW1 MID VSS 2f
+CW2 IU_RAIL VSS 5f
+CW3 VREG VSS 10f
+.ends kt_rail

@@ -1,0 +1,37 @@
+# rtl.mk: kt_ctrl's RTL bench and its d_cosim library. Included by the top Makefile; run from
+# the repository root. Everything built goes under build/.
+#
+#   make rtl-test   Icarus bench of kt_ctrl (WINDOW 8 and 256); prints "failures = N"
+#   make cosim      build/kt_cosim.so for ngspice's d_cosim (Verilator, WINDOW 8)
+
+RTL_BUILD    ?= build/rtl
+COSIM_BUILD  ?= build/cosim
+COSIM_WINDOW ?= 8
+VLNGGEN      ?= /usr/local/share/ngspice/scripts/vlnggen
+IVERILOG     ?= iverilog
+VVP          ?= vvp
+NGSPICE      ?= ngspice
+
+.PHONY: rtl-test cosim
+
+rtl-test: $(RTL_BUILD)/kt_ctrl_tb.vvp
+	$(VVP) -n $<
+
+$(RTL_BUILD)/kt_ctrl_tb.vvp: rtl/kt_ctrl.sv rtl/kt_ctrl_tb.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -s kt_ctrl_tb -o $@ $^
+
+# vlnggen names its output after the first *.v argument and reads Verilator's options after
+# "--"; kt_cosim.v is a link to the .sv source, read as SystemVerilog (+1800-2017ext+v).
+# Verilator's own flags are -Os -fpic (no -march); at most two compile jobs.
+cosim: build/kt_cosim.so
+
+build/kt_cosim.so: rtl/kt_cosim.sv rtl/kt_ctrl.sv
+	rm -rf $(COSIM_BUILD)
+	mkdir -p $(COSIM_BUILD)
+	ln -s $(CURDIR)/rtl/kt_cosim.sv $(COSIM_BUILD)/kt_cosim.v
+	cd $(COSIM_BUILD) && $(NGSPICE) $(VLNGGEN) -- --top-module kt_cosim -GWINDOW=$(COSIM_WINDOW) \
+	  --build-jobs 2 -Wall +1800-2017ext+v kt_cosim.v $(CURDIR)/rtl/kt_ctrl.sv > vlnggen.log 2>&1 \
+	  || { tail -30 vlnggen.log; exit 1; }
+	@test -f $(COSIM_BUILD)/kt_cosim.so || { tail -30 $(COSIM_BUILD)/vlnggen.log; exit 1; }
+	cp $(COSIM_BUILD)/kt_cosim.so $@
