@@ -185,6 +185,19 @@ def power():
     print(f"power_uw = {p * 1e6:.4f}")
 
 
+KICK_OFF_V = 0.15        # V: kt_startup's kick gate T at most this over a window: kick off (fA)
+
+
+def kick_off(d, a, b):
+    """The kick (kt_startup's nfet stack on PG) is off over [a, b]: its gate T stays low (R11)."""
+    t, v = d["time"], d["v(xdut.xstart.t)"]
+    peak = max((x for x, y in zip(v, t) if a <= y <= b), default=None)
+    if peak is None:
+        raise NoReading("no samples of the kick gate in the settled window")
+    if peak > KICK_OFF_V:
+        raise NoReading(f"the kick is still on in the settled window (gate up to {peak:.3f} V)")
+
+
 def settle_time(path, t0):
     """Start-up time from t0 (R11), in s.
 
@@ -246,12 +259,76 @@ def trim():
             print(f"error_1pt_c = {50 + math.log(f[T] / f[50]) / SLOPE_TYP - T:.4f}")
 
 
+def oppoint():
+    """Headroom (R2, R3): each saved device's margin beyond its knee, |Vds| - max(|Vdsat|, 4 kT/q).
+
+    Bias devices are read at their mean over the last 30 us. A ring starve device is read where
+    its stage's output crosses half of VREG, rising for the pfet and falling for the nfet (its
+    worst crossing): it must still be a current source there, halfway through the swing."""
+    # the deck writes 'all': nodes come as NAME and branch currents as SOURCE#branch
+    d = {(k if k.startswith("@") or k == "time" else
+          f"i({k[:-7]})" if k.endswith("#branch") else f"v({k})"): v
+         for k, v in load("oppoint.txt").items()}
+    t = d["time"]
+    a, b = t[-1] - 30e-6, t[-1]
+    core_current(d, a, b, "read window")
+    freq(t, d["v(osc)"], a, b, "read window")
+    temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    knee_wi = 4 * 8.617333e-5 * (temp + 273.15)
+    vreg = mean(t, d["v(vreg)"], a, b)
+    devs = sorted({k[: k.rindex("[")] for k in d if k.startswith("@m.") and k.endswith("[vds]")})
+    if not devs:
+        raise NoReading("no device parameters saved")
+    margins = {}
+    for dev in devs:
+        name = dev.split(".")[-2]
+        vds, vdsat = d[dev + "[vds]"], d[dev + "[vdsat]"]
+        if name in STARVE:
+            node, edge = STARVE[name]
+            v = d[node] if edge == "rise" else [-x for x in d[node]]
+            th = 0.5 * vreg if edge == "rise" else -0.5 * vreg
+            at = [x for x in rising(t, v, th) if a <= x <= b]
+            if len(at) < 2:
+                raise NoReading(f"{name}: its stage output does not swing in the read window")
+            m = min(abs(interp(t, vds, x)) - max(abs(interp(t, vdsat, x)), knee_wi) for x in at)
+        else:
+            m = abs(mean(t, vds, a, b)) - max(abs(mean(t, vdsat, a, b)), knee_wi)
+        margins[name] = m
+    print(f"vg_v = {mean(t, d['v(xdut.iu_rail)'], a, b):.4f}")
+    print(f"vreg_v = {mean(t, d['v(vreg)'], a, b):.4f}")
+    for name, m in sorted(margins.items()):
+        print(f"margin_{name}_v = {m:.4f}")
+    print(f"iu_rail_margin_v = {margins['xp6']:.4f}")
+    vreg_p = [m for n, m in margins.items() if n in VREG_PFETS]
+    print(f"vreg_pfet_margin_v = {min(vreg_p):.4f}")
+    print(f"margin_min_v = {min(margins.values()):.4f}")
+
+
+# The ring's pfets on VREG whose knee the oppoint bench reads (the bias diode and a starve
+# device; the inverter pull-ups are switches and have no knee to keep), and the starve devices
+# read at their stage output's mid-swing crossing.
+VREG_PFETS = ("xmpd", "xsp1")
+STARVE = {"xsp1": ("v(xdut.xring.n1)", "rise"), "xsn1": ("v(xdut.xring.n1)", "fall")}
+
+
+def interp(t, y, x):
+    """y at time x, linear between the simulator's points."""
+    lo, hi = 0, len(t) - 1
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        if t[mid] <= x:
+            lo = mid
+        else:
+            hi = mid
+    return y[lo] + (y[hi] - y[lo]) * (x - t[lo]) / (t[hi] - t[lo])
+
+
 def reading(fx, f30, f70):
     """Two-point trim: temperature from the reading, linear in the ring period."""
     return 30 + 40 * (1 / f30 - 1 / fx) / (1 / f30 - 1 / f70)
 
 
-BENCHES = {"typ": typ, "osc": osc, "trim": trim, "power": power, "startup": startup, "brownout": brownout,
+BENCHES = {"oppoint": oppoint, "typ": typ, "osc": osc, "trim": trim, "power": power, "startup": startup, "brownout": brownout,
            "supply": lambda: shift_bench("step"), "ripple": lambda: shift_bench("ripple")}
 
 if __name__ == "__main__":

@@ -1,0 +1,40 @@
+kavel-therm oppoint bench: headroom of the bias devices at the corner (R2, R3)
+* kt_core at the corner's own temperature and supply (ss, sf, fs: 0 degC, 1.62 V), run as a
+* transient (30 us of settling, then 30 us read) so that the ring runs and loads VREG as in
+* use. benches/kt_read.py prints VG (the follower's gate, the IU_RAIL pin), VREG, and each
+* device's margin beyond its knee, |Vds| - max(|Vdsat|, 4 kT/q): the PTAT mirror and cascode
+* pfets, the copy's nfets and cascodes, the IU_RAIL pfet, the rail follower, the ring's bias
+* devices, and the ring's starve devices while they carry at least half of IU.
+.include design/kt_core.sp
+VSUP rail 0 {vdd}
+VMB rail vddb 0
+VMD rail vddd 0
+XDUT vddb vddd 0 osc vreg kt_core
+.ic v(xdut.ro)=0
+.control
+save v(osc) v(vreg) v(xdut.iu_rail) v(xdut.xring.n1) i(vmb)
++ @m.xdut.xptat.xp1a.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xptat.xp1a.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xdut.xptat.xp2a.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xptat.xp2a.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xdut.xptat.xp3.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xptat.xp3.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xdut.xptat.xp5.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xptat.xp5.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xdut.xptat.xp4a.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xptat.xp4a.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xdut.xptat.xp6.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xptat.xp6.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xdut.xptat.xc1a.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xptat.xc1a.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xdut.xptat.xc2a.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xptat.xc2a.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xdut.xptat.xc3.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xptat.xc3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xdut.xptat.xc4a.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xptat.xc4a.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xdut.xptat.xmcx.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xptat.xmcx.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xptat.xmcy.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xptat.xmcy.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xptat.xncx.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xptat.xncx.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xdut.xptat.xncy.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xptat.xncy.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xdut.xrail.xf.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xrail.xf.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xdut.xring.xmc.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xring.xmc.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xring.xsp1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xring.xsp1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xdut.xring.xsn1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xring.xsn1.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xring.xmpd.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xring.xmpd.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+tran 20n 60u
+set wr_singlescale
+set wr_vecnames
+wrdata oppoint.txt all
+.endc
+.end

@@ -1,0 +1,97 @@
+* kt_ptat: subthreshold self-cascode PTAT unit current IU for kavel-therm (SKY130)
+*
+* Core (three current-determining branches and one copy branch, all fed by one mirror):
+*   pair B (M3 top, M4 bottom, gate NB, diode): weak inversion, so
+*     VY = UT ln(1 + 1.5 S3/S4)      (M4 also sinks the I/2 of copy MCY)
+*   copy (MCY diode on VY, MCX on VX, common gate NC, equal currents I/2): VX = VY
+*   pair A (M1 top, M2 bottom, gate NG, diode): with VX held at VY it runs in moderate
+*     inversion and its current is IU = IS1 F(u), F(u+vy) - F(u) = 1.5 (S1/S2) F(u),
+*     IS1 = 2 n mu Cox UT^2 S1: IU ~ mu UT^2, set by S1 and the two ratios.
+*   MCX's current, mirrored from PG, feeds every branch. In weak inversion pair A alone would
+*     sit at VX = UT ln 4 < VY = UT ln 7, so MCX out-conducts MCY and the current grows (loop
+*     gain ~1.4); moderate inversion in pair A brings the gain to 1 at the design point. The
+*     gain stays near 1 there, so the loop settles slowly (~150 us after a kick).
+*   IU moves ~9%/mV with VX - VY, and ~0.01%/pA with any stray current on PG (the reference
+*     node): junction leakage on PG, VX and VY is what R6 has to bound at ff, 85 degC.
+* Mirror: pfet_01v8 units (W 2 L 20, I/2 each) under pfet_01v8_lvt cascodes whose gates sit on
+*   PG: the regular/lvt threshold gap is the cascode bias and puts each unit ~0.35 V from VDDB.
+*   (A separate bias diode was tried first: its node, bypassed to VDDB, made a second dead state.)
+* Branch currents: A = I, B = I, copy Y = I/2, copy X (PG) = I/2, ring = I, rail = I:
+*   5 I from VDDB.
+* Ratios are separate unit instances (no m, no mult) so each draws its own mismatch.
+* as/ad = 0.29 W, ps/pd = 2 (W + 0.29), W and L in um.
+
+.subckt kt_ptat VDDB VSS IU_RAIL IU_RING PG NG
+
+* ---- pair A: M1 top (2 units), M2 bottom (1 unit); a unit is two W 1.65 L 20 devices in series
+* (effective W/L 0.041, 66 um2, bin W[1,3) L[8,20]): M2 near IC 1 at IU 20 nA, so IU ~ mu UT^2
+XM1a1 NG NG M1A VSS sky130_fd_pr__nfet_01v8 W=1.65 L=20 as=0.4785 ad=0.4785 ps=3.88 pd=3.88 $ top unit 1 of 2, upper half: S1/S2 = 2 sets u
+XM1a2 M1A NG VX VSS sky130_fd_pr__nfet_01v8 W=1.65 L=20 as=0.4785 ad=0.4785 ps=3.88 pd=3.88 $ top unit 1 of 2, lower half
+XM1b1 NG NG M1B VSS sky130_fd_pr__nfet_01v8 W=1.65 L=20 as=0.4785 ad=0.4785 ps=3.88 pd=3.88 $ top unit 2 of 2, upper half
+XM1b2 M1B NG VX VSS sky130_fd_pr__nfet_01v8 W=1.65 L=20 as=0.4785 ad=0.4785 ps=3.88 pd=3.88 $ top unit 2 of 2, lower half
+XM2a VX NG M2M VSS sky130_fd_pr__nfet_01v8 W=1.65 L=20 as=0.4785 ad=0.4785 ps=3.88 pd=3.88 $ bottom, upper half: triode at Vds = VX, sinks I + I/2
+XM2b M2M NG VSS VSS sky130_fd_pr__nfet_01v8 W=1.65 L=20 as=0.4785 ad=0.4785 ps=3.88 pd=3.88 $ bottom, lower half
+
+* ---- pair B: M3 top (4 units), M4 bottom (1 unit); unit W 8 L 8 (64 um2), bin W[7,..) L[8,20]:
+* M3/M4 threshold mismatch lands on VY directly, sigma 3.356 mV x sqrt(1/256 + 1/64) = 0.47 mV
+* unit W/L 1 keeps M3 at IC ~0.01 and M4 at ~0.06: deep weak inversion, VY independent of I
+XM3a NB NB VY VSS sky130_fd_pr__nfet_01v8 W=8 L=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ top unit 1 of 4: S3/S4 = 4 -> VY = UT ln 7
+XM3b NB NB VY VSS sky130_fd_pr__nfet_01v8 W=8 L=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ top unit 2 of 4
+XM3c NB NB VY VSS sky130_fd_pr__nfet_01v8 W=8 L=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ top unit 3 of 4
+XM3d NB NB VY VSS sky130_fd_pr__nfet_01v8 W=8 L=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ top unit 4 of 4
+XM4  VY NB VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ bottom: sinks I + I/2
+
+* ---- VY-to-VX copy: W 12.5 L 20 = 250 um2 each, sigma(Vos) = sqrt2 x 3.356 mV/sqrt(250) = 0.30 mV (R7);
+* the P3/P5 unit mismatch adds nUT x dI/I on top (10 seeds: sigma(VX - VY) 0.7 mV in all)
+XMCY DY NC VY VSS sky130_fd_pr__nfet_01v8 W=12.5 L=20 as=3.625 ad=3.625 ps=25.58 pd=25.58 $ copy diode (gate on NC, above its cascode), I/2: NC = VY + Vgs
+XMCX DX NC VX VSS sky130_fd_pr__nfet_01v8 W=12.5 L=20 as=3.625 ad=3.625 ps=25.58 pd=25.58 $ copy follower, I/2: holds VX at VY
+* copy cascodes, nfet_01v8_lvt W 16 L 16, gates on NG (~0.12 V above NC): DX = DY = NG - Vgs(lvt) ~ 0.28 V,
+* so MCX and MCY both run ~0.2 V (8 UT) into saturation and MCX's Vds no longer follows PG
+* (without them DIBL on MCX moved VX by 1.2 mV and IU by 10% over 1.62-1.98 V)
+XNCY NC NG DY VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=16 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ copy Y cascode: long for low DIBL, W/L 1 so Vgs leaves ~0.2 V for its own Vds
+XNCX PG NG DX VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=16 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ copy X cascode: drives PG, matched to XNCY
+
+* ---- pfet_01v8 mirror units: W 2 L 20 (bin W[1,3) L[8,20]), 40 um2: sigma(Vth) 0.9 mV; the copy's
+* offset is mostly the P3/P5 current ratio (nUT x dI/I), so area here buys copy accuracy (R7)
+XP1a PXA PG VDDB VDDB sky130_fd_pr__pfet_01v8 W=2 L=20 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ pair A branch unit 1 of 2
+XP1b PXA PG VDDB VDDB sky130_fd_pr__pfet_01v8 W=2 L=20 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ pair A branch unit 2 of 2
+XP2a PXB PG VDDB VDDB sky130_fd_pr__pfet_01v8 W=2 L=20 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ pair B branch unit 1 of 2
+XP2b PXB PG VDDB VDDB sky130_fd_pr__pfet_01v8 W=2 L=20 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ pair B branch unit 2 of 2
+XP3  PXY PG VDDB VDDB sky130_fd_pr__pfet_01v8 W=2 L=20 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ copy Y branch, I/2
+XP5  PX5 PG VDDB VDDB sky130_fd_pr__pfet_01v8 W=2 L=20 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ reference unit (PG diode via cascode), I/2
+XP4a PXR PG VDDB VDDB sky130_fd_pr__pfet_01v8 W=2 L=20 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ IU_RING unit 1 of 2
+XP4b PXR PG VDDB VDDB sky130_fd_pr__pfet_01v8 W=2 L=20 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ IU_RING unit 2 of 2
+* IU_RAIL: one long-L pfet (R2), W 3 L 12 (bin W[3,5) L[8,20]), fitted to source IU: narrow-width and length effects make plain W scaling from the unit wrong
+XP6  IU_RAIL PG VDDB VDDB sky130_fd_pr__pfet_01v8 W=3 L=12 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ rail source: no cascode, Vsd >= 0.17 V with the pin at 1.45 V
+
+* ---- pfet_01v8_lvt cascodes W 2.8 L 4, gates on PG (self-biased cascode): each unit then has
+* Vsd = Vsg(pfet_01v8) - Vsg(pfet_01v8_lvt) ~ 0.35 V, the threshold gap; L 4 for low DIBL
+XC1a NG  PG  PXA VDDB sky130_fd_pr__pfet_01v8_lvt W=2.8 L=4 as=0.812 ad=0.812 ps=6.18 pd=6.18 $ pair A cascode 1 of 2
+XC1b NG  PG  PXA VDDB sky130_fd_pr__pfet_01v8_lvt W=2.8 L=4 as=0.812 ad=0.812 ps=6.18 pd=6.18 $ pair A cascode 2 of 2
+XC2a NB  PG  PXB VDDB sky130_fd_pr__pfet_01v8_lvt W=2.8 L=4 as=0.812 ad=0.812 ps=6.18 pd=6.18 $ pair B cascode 1 of 2
+XC2b NB  PG  PXB VDDB sky130_fd_pr__pfet_01v8_lvt W=2.8 L=4 as=0.812 ad=0.812 ps=6.18 pd=6.18 $ pair B cascode 2 of 2
+XC3  NC  PG  PXY VDDB sky130_fd_pr__pfet_01v8_lvt W=2.8 L=4 as=0.812 ad=0.812 ps=6.18 pd=6.18 $ copy Y cascode
+XC5  PG  PG  PX5 VDDB sky130_fd_pr__pfet_01v8_lvt W=2.8 L=4 as=0.812 ad=0.812 ps=6.18 pd=6.18 $ reference cascode, diode: PG on its drain and gate, P5 sees the same Vsd as every unit
+XC4a IU_RING PG  PXR VDDB sky130_fd_pr__pfet_01v8_lvt W=2.8 L=4 as=0.812 ad=0.812 ps=6.18 pd=6.18 $ IU_RING cascode 1 of 2: rout
+XC4b IU_RING PG  PXR VDDB sky130_fd_pr__pfet_01v8_lvt W=2.8 L=4 as=0.812 ad=0.812 ps=6.18 pd=6.18 $ IU_RING cascode 2 of 2
+
+* ---- bypass (R5): MIM, about 2 fF/um2; the pfet gates (8 x 40 um2) add their own capacitance to VDDB
+XCPG PG  VDDB sky130_fd_pr__cap_mim_m3_1 W=20 L=20 $ PG to VDDB, ~0.8 pF: Vsg holds through supply edges
+XCNG NG  VSS  sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ NG to VSS, ~0.2 pF
+
+* ---- estimated wire load until drawn
+CWX  VX  VSS 2f  $ estimated wire load until drawn
+CWM1 M1A VSS 1f  $ estimated wire load until drawn
+CWM2 M1B VSS 1f  $ estimated wire load until drawn
+CWM3 M2M VSS 1f  $ estimated wire load until drawn
+CWY  VY  VSS 2f  $ estimated wire load until drawn
+CWC  NC  VSS 2f  $ estimated wire load until drawn
+CWDX DX  VSS 1f  $ estimated wire load until drawn
+CWDY DY  VSS 1f  $ estimated wire load until drawn
+CWB  NB  VSS 2f  $ estimated wire load until drawn
+CWPA PXA VSS 2f  $ estimated wire load until drawn
+CWPB PXB VSS 2f  $ estimated wire load until drawn
+CWPY PXY VSS 2f  $ estimated wire load until drawn
+CWPR PXR VSS 2f  $ estimated wire load until drawn
+CWP5 PX5 VSS 2f  $ estimated wire load until drawn
+.ends kt_ptat
