@@ -244,7 +244,7 @@ def brownout():
 def trim():
     """Per-sample two-point trim at 30 and 70 degC, read at the row temperatures.
 
-    The reading maps to temperature linearly in the ring period 1/f (see TRIM_IN_PERIOD)."""
+    The reading maps to temperature linearly in the count (see reading())."""
     f = {T: window_f(f"trim_{T}", SETTLE, SETTLE + WINDOW, f"{T} degC") for T in TRIM_TEMPS}
     for T in TRIM_TEMPS:
         print(f"f{T}_khz = {f[T] / 1e3:.4f}")
@@ -262,9 +262,9 @@ def trim():
 def oppoint():
     """Headroom (R2, R3): each saved device's margin beyond its knee, |Vds| - max(|Vdsat|, 4 kT/q).
 
-    Bias devices are read at their mean over the last 30 us. A ring starve device is read where
-    its stage's output crosses half of VREG, rising for the pfet and falling for the nfet (its
-    worst crossing): it must still be a current source there, halfway through the swing."""
+    Bias devices are read at their mean over the last 30 us. The ring's starve pfet is read where
+    its stage's output rises through half of VREG (its worst crossing): it must still be a
+    current source there, halfway through the slow edge that sets the period."""
     # the deck writes 'all': nodes come as NAME and branch currents as SOURCE#branch
     d = {(k if k.startswith("@") or k == "time" else
           f"i({k[:-7]})" if k.endswith("#branch") else f"v({k})"): v
@@ -305,10 +305,10 @@ def oppoint():
 
 
 # The ring's pfets on VREG whose knee the oppoint bench reads (the bias diode and a starve
-# device; the inverter pull-ups are switches and have no knee to keep), and the starve devices
-# read at their stage output's mid-swing crossing.
+# pfet; the inverters' input pfets are switches and have no knee to keep), and the starve
+# device read at its stage output's mid-swing crossing.
 VREG_PFETS = ("xmpd", "xsp1")
-STARVE = {"xsp1": ("v(xdut.xring.n1)", "rise"), "xsn1": ("v(xdut.xring.n1)", "fall")}
+STARVE = {"xsp1": ("v(xdut.xring.n1)", "rise")}
 
 
 def interp(t, y, x):
@@ -324,8 +324,12 @@ def interp(t, y, x):
 
 
 def reading(fx, f30, f70):
-    """Two-point trim: temperature from the reading, linear in the ring period."""
-    return 30 + 40 * (1 / f30 - 1 / fx) / (1 / f30 - 1 / f70)
+    """Two-point trim, linear in the count N (N = f x window): T = 30 + 40 (N - N30) / (N70 - N30).
+
+    Linear in N, not in the period 1/N: the ring's comparator period is near linear in T and
+    IU bends the other way, so the two curvatures partly cancel in N; in 1/N the error at 0 degC
+    is -7 to -11 degC at the five corners (docs/attempts.md, ring attempt 13)."""
+    return 30 + 40 * (fx - f30) / (f70 - f30)
 
 
 BENCHES = {"oppoint": oppoint, "typ": typ, "osc": osc, "trim": trim, "power": power, "startup": startup, "brownout": brownout,

@@ -4,7 +4,9 @@ kavel-therm oppoint bench: headroom of the bias devices at the corner (R2, R3)
 * use. benches/kt_read.py prints VG (the follower's gate, the IU_RAIL pin), VREG, and each
 * device's margin beyond its knee, |Vds| - max(|Vdsat|, 4 kT/q): the PTAT mirror and cascode
 * pfets, the copy's nfets and cascodes, the IU_RAIL pfet, the rail follower, the ring's bias
-* devices, and the ring's starve devices while they carry at least half of IU.
+* devices, and stage 1's starve pfet, the current source of the slow edge that sets the period,
+* read where its output crosses half of VREG. The ring's pull-down starve nfets are strong sinks
+* (about 70 IU), switches with no knee to keep, as are the inverters' input devices.
 .include design/kt_core.sp
 VSUP rail 0 {vdd}
 VMB rail vddb 0
@@ -28,9 +30,9 @@ save v(osc) v(vreg) v(xdut.iu_rail) v(xdut.xring.n1) i(vmb)
 + @m.xdut.xptat.xncx.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xptat.xncx.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 + @m.xdut.xptat.xncy.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xptat.xncy.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 + @m.xdut.xrail.xf.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xrail.xf.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-+ @m.xdut.xring.xmc.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xring.xmc.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xring.xmc.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xring.xmc.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xdut.xring.xmr.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xring.xmr.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xring.xsp1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xring.xsp1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xdut.xring.xsn1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xring.xsn1.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xring.xmpd.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xring.xmpd.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 tran 20n 60u
 set wr_singlescale

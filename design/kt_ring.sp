@@ -1,69 +1,106 @@
 * kt_ring: three-stage current-starved ring on the local rail VREG (kavel-therm)
 *
-* IU_RING (about 20 nA, tt 27 degC) flows into the nfet diode XMD. Starve nfets copy it 1:1; an
-* nfet copy XMC feeds the lvt pfet diode XMPD, which the starve pfets copy 1:1. Each stage charges
-* its node with IU until the next stage's input device can carry IU (Vsn rising, Vsp falling), so
-* f ~ IU / (3 C (Vsn + Vsp)) while Vsn + Vsp > VREG. Every pfet on VREG is pfet_01v8_lvt (R3).
-* Load per stage: the next stage's two gates (about 25 fF) plus a 2x2 um MIM (about 9 fF).
+* Each stage is a current comparator. Its pfet side sources Ip (IU plus 11 to 25%); its nfet side
+* sinks In, about 70 IU. The output rises at Ip/C from VSS until the next stage's input nfet
+* carries Ip. That happens at Vin = Vm, the Vgs of a 4/0.5 nfet_01v8 in weak inversion at Ip
+* (about 0.42 V at tt, 30 degC, -1.2 mV/K). That stage's output then falls from VREG to the trip
+* of the stage after it, 60 times faster than the rise. So the slow edges set the period:
+*     f ~ Ip / (3 C (Vm + dV)),  dV ~ nUT ln((VREG - Vm)/nUT) + (VREG - Vm) Ip/In
+* Vm is the CTAT switching threshold (R1). The pfet threshold never sets a trip, so the lvt pfet's
+* +-0.15 V corner spread does not reach f. VREG enters only through dV: with an ideal IU and VREG,
+* df/f is about -0.005 %/mV at 30 degC and +0.005 %/mV at 85 degC.
+* Ip is IU from an lvt nfet copy plus a regular nfet on the same lvt diode gate. Because the
+* nfet_01v8/nfet_01v8_lvt threshold gap falls with T, that regular copy grows about 0.65 %/K. It
+* lifts the slope by about 0.07 %/K at the cost of about 0.7 degC of curvature at 0 degC.
+* Load per stage: a 4x4 um MIM (about 32 fF), the next stage's gates and 2 fF of wire.
 *
-* FIRST CUT, KNOWN SHORT: at VREG 0.95 V, Vsn + Vsp (0.42/4 nfet_01v8 plus 0.42/8 pfet_01v8_lvt:
-* 1.08 V tt 30 degC, 0.86 V ff 70 degC) falls to or below VREG, both branches of a stage conduct
-* IU at once and f follows VREG - Vs instead of Vs: the slope is -0.26 to +0.12 %/K, not >= 0.4.
-* The off lvt inverter pfet leaks 0.45% of IU at ff 85 degC (R6 asks 0.08% in all).
-* See /work/scratch/ring/failures.md.
+* Figures: kt_core, the other four blocks unchanged.
+* `signoff sim signoff/kavel_therm.toml trim --corner tt,ss,ff,sf,fs --samples 0`:
+*   corner     f at 0 / 15 / 30 / 50 / 70 / 85 degC (kHz)        slope (f70-f30)/(40 f50)
+*   tt 1.8 V   230.5 / 246.3 / 262.7 / 285.2 / 309.0 / 327.6       0.405 %/K
+*   ss 1.62 V  196.7 / 211.1 / 225.9 / 245.8 / 266.8 / 283.2       0.416 %/K
+*   ff 1.98 V  268.7 / 286.6 / 304.9 / 330.1 / 356.7 / 377.5       0.392 %/K
+*   sf 1.62 V  247.3 / 267.7 / 288.4 / 315.9 / 343.8 / 365.8       0.439 %/K
+*   fs 1.62 V  209.3 / 222.8 / 236.5 / 255.3 / 274.8 / 290.0       0.375 %/K
+*   Error after the 30/70 degC trim at 0..85 degC:
+*     trim linear in f (count):   -0.60 to +2.16 degC (tt, 0 degC)
+*     trim linear in period (benches/kt_read.py reading()):   -11.2 (sf) to -7.2 (ff) degC at 0 degC
+*   IU's concavity and s = 0.4 %/K make the two forms differ by about 2 s^2 (T-30)(70-T).
+* `signoff sim signoff/kavel_therm.toml supply --corner tt --at temp=0,85`: shift 0.466 / 0.553
+*   degC. It is nearly all IU: the core current moves 0.26 to 0.33%. VREG moves 2.3 to 2.6 mV;
+*   at 0.005 %/mV that is under 0.02% of f.
+* `signoff sim signoff/kavel_therm.toml osc --corner ff`: 268.4 to 377.5 kHz (0..85 degC,
+*   1.62..1.98 V). `... osc --corner ss,fs --at temp=0`: 196.7 kHz at least (ss, 1.62 V).
+* `signoff sim signoff/kavel_therm.toml power --corner tt`: 0.392 uW for the whole analog core.
+* Off-state current at ff, 85 degC, IU 22.3 nA, VREG 0.875 V (operating point with stage 1
+*   frozen mid-rise: input at VSS, output at 0.2 V): the input nfet 11.6 pA plus its drain
+*   junction 2.0 pA, 0.061% of IU (R6). The input pfet only conducts with its input at VREG,
+*   after the fast edge has ended. It costs static current, not timing.
 *
 .subckt kt_ring VREG VSS IU_RING RO
-* --- bias: nfet diode, nfet copy, lvt pfet diode
-* unit nfet: L=8 for mirror match and output resistance; W=1 keeps Vgs near 0.55 V at 20 nA
-XMD  IU_RING IU_RING VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* about 200 fF: bypasses the diode gate NB to VSS (R5) against ring kickback through Cgd
+* --- bias: lvt nfet diode on IU_RING; lvt and regular nfet copies into the lvt pfet diode PB
+* diode: nfet_01v8_lvt 0.42/8, Vgs 0.49 V at 0 degC to 0.44 V at 85 degC (tt, IU 20 nA). It is lvt
+* so that a regular copy on its gate grows with T. Narrow W keeps that copy's ratio at 0.65 %/K;
+* a 1/8 diode gives 1 %/K and more curvature. Long L gives the starve copies output resistance.
+XMD  IU_RING IU_RING VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* about 200 fF: bypasses the diode gate to VSS (R5) against kickback from the 3 starve gates
 XCNB IU_RING VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-* nfet copy of IU (unit) feeding the pfet diode
-XMC  PB IU_RING VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* lvt pfet diode (R3): Vsg near 0.5 V leaves the starve pfets headroom on 0.95 V
+* lvt copy, matched to XMD: IU into the pfet diode
+XMC  PB IU_RING VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* regular copy on the lvt gate: 2.5 nA at 0 degC to 4.3 nA at 85 degC (tt), +0.65 %/K. L sets
+* its share: L 12 gives slope 0.38 %/K at tt and 1.7 degC of curvature; L 6 gives 0.43 %/K (0.40
+* at fs) and 2.4 degC
+XMR  PB IU_RING VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
+* lvt pfet diode (R3): carries Ip, 1.1 to 1.25 IU over corners and 0..85 degC; L=8 for the
+* starve copies' output resistance
 XMPD PB PB VREG VREG sky130_fd_pr__pfet_01v8_lvt W=1 L=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* about 200 fF: holds Vsg of the starve pfets against VREG ripple and kickback
+* about 200 fF: holds the starve pfets' Vsg against VREG ripple and kickback
 XCPB PB VREG sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 *
 * --- stage 1: input RO, output N1
-* starve pfet: unit copy of XMPD, sources IU
+* starve pfet: 1:1 copy of XMPD, sources Ip
 XSP1 P1 PB VREG VREG sky130_fd_pr__pfet_01v8_lvt W=1 L=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* inverter pfet: W min, L=8 raises Vsp (about 0.54 V tt) so Vsn+Vsp stays near VREG; off leakage small (R6)
-XIP1 N1 RO P1 VREG sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* inverter nfet: W min, L=4 gives Vsn about 0.53 V tt at IU; gate (1.7 um2) is part of the load; off leakage small (R6)
-XIN1 N1 RO S1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* starve nfet: unit copy of XMD, sinks IU
-XSN1 S1 IU_RING VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* stage load, about 9 fF: with the next stage's gates (about 25 fF) sets f near 200 kHz at tt 27 degC, IU = 20 nA
-XCL1 N1 VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+* input pfet, lvt (R3): a switch, never a threshold. At 1/1 it passes Ip with its input at Vm
+* down to sf, 0 degC; its gate adds little load (a 4/0.5 pfet cut the ring's own slope by a sixth)
+XIP1 N1 RO P1 VREG sky130_fd_pr__pfet_01v8_lvt W=1 L=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* input nfet: its Vgs at Ip is the threshold Vm. At 4/0.5 it is deep in weak inversion, and Vm
+* falls about 0.3 %/K. Off at ff, 85 degC it leaks 0.06% of IU; 8/0.5 leaks 0.11% and 16/0.5
+* 0.23% (R6)
+XIN1 N1 RO S1 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* starve nfet: lvt 16/8 on the narrow diode's gate sinks In, about 1.4 uA at tt (about 70 IU).
+* The fast edge then adds little to the period; with 4/8 (14 IU) the slope drops 0.015 %/K
+XSN1 S1 IU_RING VSS VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=8 as=4.64 ad=4.64 ps=32.58 pd=32.58
+* stage load: a 4x4 um MIM (about 32 fF), linear. It puts f at about 260 kHz at tt, 30 degC, and
+* 200 to 380 kHz over corners, temperature and supply
+XCL1 N1 VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 * estimated wire load until drawn
 CW1 N1 VSS 2f
 *
 * --- stage 2: input N1, output N2
-* starve pfet: unit copy of XMPD
+* starve pfet: as stage 1
 XSP2 P2 PB VREG VREG sky130_fd_pr__pfet_01v8_lvt W=1 L=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* inverter pfet: as stage 1
-XIP2 N2 N1 P2 VREG sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* inverter nfet: as stage 1
-XIN2 N2 N1 S2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* starve nfet: unit copy of XMD
-XSN2 S2 IU_RING VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* input pfet: as stage 1
+XIP2 N2 N1 P2 VREG sky130_fd_pr__pfet_01v8_lvt W=1 L=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* input nfet: as stage 1
+XIN2 N2 N1 S2 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* starve nfet: as stage 1
+XSN2 S2 IU_RING VSS VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=8 as=4.64 ad=4.64 ps=32.58 pd=32.58
 * stage load: as stage 1
-XCL2 N2 VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCL2 N2 VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 * estimated wire load until drawn
 CW2 N2 VSS 2f
 *
 * --- stage 3: input N2, output RO
-* starve pfet: unit copy of XMPD
+* starve pfet: as stage 1
 XSP3 P3 PB VREG VREG sky130_fd_pr__pfet_01v8_lvt W=1 L=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* inverter pfet: as stage 1
-XIP3 RO N2 P3 VREG sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* inverter nfet: as stage 1
-XIN3 RO N2 S3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* starve nfet: unit copy of XMD
-XSN3 S3 IU_RING VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* input pfet: as stage 1
+XIP3 RO N2 P3 VREG sky130_fd_pr__pfet_01v8_lvt W=1 L=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* input nfet: as stage 1
+XIN3 RO N2 S3 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* starve nfet: as stage 1
+XSN3 S3 IU_RING VSS VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=8 as=4.64 ad=4.64 ps=32.58 pd=32.58
 * stage load: as stage 1 (kt_lshift's input adds to it)
-XCL3 RO VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCL3 RO VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 * estimated wire load until drawn
 CW3 RO VSS 2f
 .ends kt_ring

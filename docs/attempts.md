@@ -1,0 +1,72 @@
+# Attempts
+
+The record of each attempt at a row that is not met yet: what was changed, the run, the figure.
+The pending list (`signoff/pending`) points here.
+
+## The slope and the trim error (R1; rows slope, trim_error, trim_error_20_70)
+
+Made while designing kt_ring (issue 2).
+
+Runs:
+- **signoff**: `signoff sim signoff/kavel_therm.toml trim --corner C --samples 0` (kt_core,
+  benches/trim.sp, benches/kt_read.py).
+- **core-deck**: the same deck and windows with a variant ring file, run outside the repository
+  (the decks were not kept). It reads the same f and slope as signoff. In its first runs its ss
+  and ff headers left out the res/cap high/low parameter files, so those f were off by about
+  10%; the slopes were not.
+- **ring-alone**: the ring and kt_lshift with an ideal IU (flat 20 nA) and an ideal VREG, run
+  outside the repository (not kept). It shows what the ring itself adds to the slope.
+
+s = (f70 - f30)/(40 f50). errF is the error after the 30/70 degC trim when the trim is linear in
+f (count, as in architecture.md). errP is the same error when the trim is linear in period, as
+kt_read.py reading() does it. Both are listed at 0 / 15 / 50 / 85 degC, in degC.
+
+| # | change | run | f 0..85 degC (kHz) | s (%/K) | errF | errP | note |
+|---|---|---|---|---|---|---|---|
+| 0 | first cut: n 0.42/4, p lvt 0.42/8, 1:1 starve, MIM 2x2 | signoff tt | 158.5 .. 182.9 | 0.144 | -20.5 -8.6 +4.6 -9.8 | -27.9 -10.9 +5.1 -10.1 | dead-band regime: f follows 2VREG - Vsn - Vsp |
+| 1 | first-cut ring with VREG 0.7 / 0.8 / 0.9 / 0.96 / 1.1 V | ring-alone tt | 0.7 V: 173.6 .. 197.9 | 0.137 / 0.098 / 0.049 / -0.012 / -0.208 | 0.7 V: -11.6 .. -2.6 | 0.7 V: -16.7 .. -3.4 | the ring itself adds nothing; a low VREG only starves the pull-up |
+| 2 | n 0.42/1, p 0.42/2, MIM 4x4, VREG 0.55 to 0.75 | ring-alone tt | 0.6 V: 131 .. 191 | 0.21 to 0.59 | 0.6 V: -6.5 .. -1.2 | -45 to -9 at 0 degC | slope from pull-up headroom, not from thresholds: rejected (F2, F3) |
+| 3 | comparator: In = 8 Ip; n 4/1, 1/1, 8/0.5; p lvt 2/0.5 | ring-alone tt | 8/0.5: 180.8 .. 217.6 | 0.091 / 0.150 / 0.224 | +5.2 .. +2.3 | +1.2 .. +0.3 | the trip is the nfet Vgs at Ip: the ring is linear in period |
+| 4 | A: n 8/0.5, In 8 IU, p lvt 4/0.5, MIM 4x4 | core-deck, 5 corners | tt 164.6 .. 221.6 | tt .339, ss .343, ff .330, sf .380, fs .301 | tt +0.8 +0.3 -0.6 +0.9 | tt -7.4 -2.8 +0.7 -1.8 | off nfet leaks 0.11% of IU at ff 85 (R6 fails) |
+| 5 | B: n 4/1 / E: n 16/0.5 / G: n 4/0.5 | core-deck tt (G: 5 corners) | G tt 185.7 .. 241.0 | B .265, E .385, G .26 (fs) to .34 (sf) | G <= 1.9 | G -7.6 (tt) | leakage: 4/1 0.04%, 4/0.5 0.05%, 16/0.5 0.23% |
+| 6 | starve nfet on top, input nfet at VSS | core-deck tt | dead at 0 degC | - | - | - | F6 |
+| 7 | M1..M5: lvt diode; regular 1/1, 2/1, 1/4, 1/2 copy adds to Ip | core-deck tt (M4: 5 corners) | M4 tt 201.8 .. 285.2 | M1 .455, M2 .523, M3 .364, M5 .473; M4 .347 (fs) to .444 (sf) | M1 +2.5, M2 +2.6, M5 +3.5 at 0 degC | -7 to -10 at 0 degC | a PTAT share adds slope but also convexity in f |
+| 8 | supply, M4 in kt_core | `signoff sim ... supply --corner tt --at temp=0,85` | - | - | - | - | 0.477 / 0.586 degC; core current moves 0.26-0.33%: IU, not the ring |
+| 9 | P3: n 4/0.5, In 16 IU, p lvt 1/1, no PTAT share | core-deck, 5 corners | tt 204.8 .. 274.4 | .302 (fs) to .363 (sf), tt .338 | <= +1.45 (tt, 0 degC) | -6.5 (tt) to -10.7 (sf) | best curvature; slope short |
+| 10 | P1: P3 + regular 1/4 copy (about 10%) | core-deck, 5 corners | tt 221.7 .. 322.1 | .400 (fs) to .469 (sf), tt .433 | <= +3.2 (tt, ff) | -6.4 to -10.6 | slope met at every corner; curvature 3 degC |
+| 11 | P4: regular 0.5/4 (about 6%) | signoff, 5 corners | tt 217.6 .. 307.3 | tt .400, ss .409, ff .387, sf .438, fs .359 | <= +2.46 | -6.8 to -10.3 | committed once, then replaced by 13 |
+| 12 | Q1: diode and copy lvt 0.42/8 (ratio +0.65 %/K, not +1 %/K), regular 0.5/12 | core-deck tt | 223.7 .. 312.1 | .383 | +1.7 +0.7 -0.4 +1.1 | -7.4 | less curvature for each unit of slope than the 1/8 diode |
+| 13 | **Q2 (final)**: regular 0.5/8 | signoff, 5 corners | see the final table | tt .405, ss .416, ff .392, sf .439, fs .375 | <= +2.16 | -7.2 (ff) to -11.2 (sf) | committed |
+| 14 | Q3: regular 0.5/6 / Q4: regular 1/6 | core-deck tt, fs | Q4 tt 256.0 .. 388.7 | Q3 tt .427, fs .397; Q4 tt .482, fs .457 | Q3 +2.44; Q4 +2.85 | -7.5; -8.5 | the frontier: slope for curvature |
+| 15 | Q5: Q2 with starve nfet 4/8 (In 14 IU, not 68) | core-deck tt, fs, sf | tt 222.3 .. 311.3 | tt .389, fs .357, sf .417 | tt +2.2 | -6.8 to -12.1 | a slower fast edge dilutes the slope: kept 16/8 |
+
+## Final (Q2), signoff runs
+`signoff sim signoff/kavel_therm.toml trim --corner tt,ss,ff,sf,fs --samples 0 -j 5`:
+
+| corner | f at 0 / 15 / 30 / 50 / 70 / 85 degC (kHz) | s (%/K) | errF 0 15 30 50 70 85 | errP 0 15 30 50 70 85 | VREG 0 / 30 / 85 degC (core-deck) |
+|---|---|---|---|---|---|
+| tt 1.8 V | 230.5 / 246.3 / 262.7 / 285.2 / 309.0 / 327.6 | 0.405 | +2.16 +0.85 0 -0.51 0 +1.15 | -7.32 -2.75 0 +1.11 0 -2.05 | 0.956 / 0.945 / 0.921 |
+| ss 1.62 V | 196.7 / 211.1 / 225.9 / 245.8 / 266.8 / 283.2 | 0.416 | +1.52 +0.55 0 -0.52 0 +0.97 | -8.63 -3.27 0 +1.15 0 -2.26 | 0.989 / 0.981 / 0.965 |
+| ff 1.98 V | 268.7 / 286.6 / 304.9 / 330.1 / 356.7 / 377.5 | 0.392 | +1.98 +0.81 0 -0.60 0 +1.08 | -7.20 -2.66 0 +0.97 0 -2.01 | 0.921 / 0.906 / 0.874 |
+| sf 1.62 V | 247.3 / 267.7 / 288.4 / 315.9 / 343.8 / 365.8 | 0.439 | +0.36 +0.08 0 -0.13 0 +0.88 | -11.21 -4.16 0 +1.63 0 -2.48 | 0.898 / 0.888 / 0.867 |
+| fs 1.62 V | 209.3 / 222.8 / 236.5 / 255.3 / 274.8 / 290.0 | 0.375 | +1.53 +0.63 0 -0.33 0 +0.95 | -7.38 -2.73 0 +1.17 0 -1.99 | 1.009 / 0.995 / 0.962 |
+
+Other final runs (Q2 in kt_core):
+- `signoff sim signoff/kavel_therm.toml supply --corner tt --at temp=0,85`: shift_c 0.466 at 0 degC
+  and 0.553 at 85 degC (df/f 0.235% and 0.196%). The core current moves 0.33% and 0.26%, so
+  nearly all of it is IU (kt_ptat). VREG moves 2.55 / 2.28 mV, and the ring's VREG sensitivity is
+  about 0.005 %/mV (ring-alone, VREG +-10 mV), under 0.02% of f.
+- `signoff sim signoff/kavel_therm.toml osc --corner ff`: 268.35 to 377.50 kHz. With
+  `... osc --corner ss,fs --at temp=0`: 196.72 kHz at least (ss, 1.62 V). Every corner,
+  temperature and supply falls in 196.7 to 377.5 kHz.
+- `signoff sim signoff/kavel_therm.toml power --corner tt`: 0.392 uW (I(VDDB) 101 nA, I(VDD)
+  116 nA; the first cut's core drew about 81 nA from VDD).
+- `signoff sim signoff/kavel_therm.toml startup --corner tt,fs --at temp=0`: 178.2 and 179.5 us.
+  The earlier run at 85 degC with P4: 173.2 to 173.5 us.
+- Off-state current at ff, 85 degC (an operating point of stage 1 frozen mid-rise, run outside the repository, not kept): input nfet
+  11.6 pA, drain junction 2.0 pA, so 13.6 pA, 0.061% of IU (22.3 nA).
+- A copy of the oppoint bench's deck, with the model names of xring.xmc and xsn1 changed to
+  nfet_01v8_lvt: margin_xsn1_v at ss / sf / fs, 0 degC, 1.62 V is
+  -0.088 / -0.088 / -0.088 V, and margin_xsp1_v is 0.310 / 0.196 / 0.400 V. With In = 14 IU (Q5)
+  xsn1 still reads -0.069 V. See docs/failures.md (kt_ring, the oppoint note): the oppoint bench now reads the starve
+  nfet as a switch.

@@ -1,0 +1,118 @@
+# Design failures
+
+A short note for each design failure met while building kavel-therm: what failed, why, and the
+fix now in the sources. Newest last within each block.
+
+## kt_ptat
+- **Second dead state from a separate cascode-bias diode.** The first cut biased the mirror's
+  cascodes from a diode of their own, bypassed to VDDB. That node, held up by its bypass, made a
+  second stable state with no current. Fix: self-biased cascodes, lvt cascode gates on PG; the
+  gap between the pfet_01v8 and pfet_01v8_lvt thresholds sets each unit's Vsd (about 0.35 V).
+- **IU moved 10% over the supply step.** Without cascodes on the VY-to-VX copy, drain-induced
+  barrier lowering in the copy follower moved VX by 1.2 mV, and IU by 10%, from 1.62 to 1.98 V.
+  Fix: nfet_01v8_lvt cascodes (W 16 L 16) on both copy devices, gates on NG.
+- **IU_RAIL off by the narrow-width and length effects.** The rail's single long-L pfet, scaled
+  in W from the mirror unit, did not source IU. Fix: W 3 L 12 fitted to IU in simulation.
+
+## kt_startup
+- **A pfet kick could not start the core.** A pfet kick gated by the sense node S could pull PG
+  no lower than S + |Vth|, about 1.1 V: not enough to turn the mirror on. Fix: an nfet kick
+  stack (L 80 in all) whose gate T is S inverted.
+- **The brown-out failed at ss, 0 degC.** With a pfet_01v8 pull-up in the S-to-T inverter, T rose
+  only once S fell below about 0.5 V, which it did not after the dip. Fix: pfet_01v8_lvt pull-up,
+  which turns on with S up to about 1 V.
+- **Model bin gap.** nfet_01v8 at W 0.42 L 20 failed in the kit's ss section. Fix: W 0.5 for the
+  sense and kick stacks.
+
+## kt_ring
+**F1. First cut: slope 0.144 %/K, flat at high temperature.**
+Cause: VREG (0.95 V) sat above Vsn + Vsp, the Vgs of the inverter nfet and pfet at IU. That
+sum is 1.08 V at tt 30 degC but falls to 0.86 V at ff 70 degC. A stage's output then stalls while
+its input crosses the dead band, so f ~ IU / (3 C (2 VREG - Vsn - Vsp)). That gives a negative
+slope from the ring: -0.21 to +0.14 %/K with an ideal IU. What showed was mostly IU's own
++0.16 %/K.
+Fix: make each stage a current comparator, with In = 70 Ip. The trip is then the input nfet's
+Vgs at Ip, whatever the pfet's threshold and VREG.
+
+**F2. The gap regime (Vsn + Vsp > VREG at every corner) cannot be held.**
+Cause: pfet_01v8_lvt's Vsg at 20 nA spans 0.39 V (fs) to 0.69 V (sf) at 30 degC (0.42/8). The VREG
+window [max(Vs) + 0.12, Vsn + Vsp - 0.18] follows the pfet corner. The rail follows the nfet
+corner the other way: it is lowest at sf, where the window is highest. No fixed rail fits both
+sf and fs.
+Fix: no pfet threshold sets a trip. The input pfet is a 1/1 lvt switch.
+
+**F3. Lowering VREG (0.55 to 0.75 V) "raised" the slope by starving the pull-up.**
+Cause: with VREG below Vsp + 0.1 V the starve pfet leaves saturation. f then follows VREG and the
+pfet's exponential, not the thresholds. The errors are -10 to -45 degC at 0 degC, linear in
+period.
+Fix: rejected. The rail sizes stay as they are. With the comparator, VREG moves f by only
+0.005 %/mV.
+
+**F4. The comparator's threshold alone gives 0.13 to 0.22 %/K (ideal IU).**
+Cause: nfet_01v8's Vgs in weak inversion falls only 0.8 to 1.3 mV/K. Also, the exponential
+trip adds about nUT ln((VREG - Vm)/nUT), about 0.1 V that rises with T. With IU's +0.16 %/K, s
+reached 0.26 to 0.36 %/K.
+Fix: add a regular nfet_01v8 copy on the lvt diode's gate to Ip. It grows about 0.65 %/K, since
+the regular/lvt threshold gap falls with T. It lifts s to 0.375 to 0.439 %/K. Open: fs stays
+below 0.4. Raising the share (regular copy L 8 -> 6) gives fs 0.397 but 2.4 degC of curvature.
+
+**F5. A deeper weak-inversion input nfet leaks too much (R6).**
+Cause: the off-to-on ratio of the input nfet is about exp(-Vm/nUT). 8/0.5 leaks 0.11% of IU at
+ff 85 degC and 16/0.5 leaks 0.23%; 0.08% is allowed.
+Fix: 4/0.5. It leaks 11.6 pA plus 2.0 pA of drain junction, 0.061% of IU.
+
+**F6. Starve nfet above the input nfet: the ring stalled at 0 degC (15 edges in the window).**
+Cause: the starve device's source is lifted to the input device's drain, so with its gate on NB
+it cannot carry In.
+Fix: back to the input nfet on top and the starve nfet at VSS.
+
+**F7. The trim error linear in period is -7 to -11 degC at 0 degC at every corner.**
+Cause 1: IU is concave in T. It is 18.7, 19.8 and 21.5 nA at 0, 30 and 85 degC at tt, so at
+0 degC it lies 1.1% below the 30/70 chord; 1/IU lies 1.6% above it.
+Cause 2: at a slope s, a trim linear in f and one linear in 1/f differ by about
+2 s^2 (T - 30)(70 - T). That is 7 to 10 degC at 0 degC for s = 0.4 %/K.
+The ring's comparator period is linear in T (errP within +-1 degC with a flat IU). So linear in f,
+the ring's convexity cancels IU's concavity and the error is at most +2.2 degC. Linear in period,
+nothing cancels IU. No ring variant tried (slope 0.30 to 0.52 %/K) brought errP at 0 degC under
+6.4 degC.
+Fix: benches/kt_read.py reading() is linear in the count, as the architecture's trim
+T = 30 + 40 (N - N30)/(N70 - N30) states. (Making IU linear in T in kt_ptat is still open.)
+
+**F8. Curvature linear in f is over the 1.0 degC target (+2.2 degC at tt, 0 degC).**
+Cause: raising the PTAT share raises the slope and the convexity together. With no share (P3):
+s = 0.30 to 0.36 %/K and curvature up to 1.45 degC. At 10% (P1): s >= 0.40 at every corner but
+3.2 degC.
+Fix so far: a narrow (0.42/8) lvt diode. It makes the share's ratio +0.65 %/K, not +1 %/K, so
+each unit of slope costs less curvature. The share was set at Q2, the middle of the frontier.
+Open: a concave term is needed to cancel the rest.
+
+**F9. The headroom row failed on the ring's starve nfet (-0.088 V against 0.1 V).**
+The oppoint bench read each starve device's knee at its stage output's mid-swing crossing, and
+saved xring.xmc and xsn1 under the first cut's nfet_01v8 model names.
+Cause: in the comparator, the 70 IU starve nfet is a sink, not the current source of an edge.
+At the fast edge's mid-swing the input nfet is still near Vm and limits the current, so the sink
+sits in triode. With In cut to 14 IU it still reads -0.069 V, and the slope drops 0.015 %/K.
+The edge that sets the period is the slow rise, and its starve pfet xsp1 keeps 0.196 V at sf,
+0 degC.
+Fix: the oppoint bench reads the starve nfets as switches, as it reads the inverters' input
+devices, and saves the lvt model names; it reads the starve pfet, the current source of the slow
+edge, at its mid-swing crossing.
+
+## kt_rail
+- **The IU_RAIL pfet 6 mV short of its headroom at fs.** With W 0.42 diodes VG sat at 1.432 V at
+  fs, 0 degC, 1.62 V, leaving the IU_RAIL pfet 0.094 V beyond its knee against 0.1
+  (`signoff sim signoff/kavel_therm.toml oppoint`). Fix: W 0.6 diodes; VG 1.404 V, margin 0.122 V.
+
+## Benches
+- **wrdata file names.** `wrdata $name.txt` in a control loop parsed as the variable `name.txt`
+  and wrote nothing useful. Fix: file names without an extension (`trim_0`, `slope_30`).
+- **A planted fault caught only by a crash.** Removing the kt_startup instance also removed the
+  kick gate that the startup bench probes, so the run crashed on a missing vector, which is no
+  catch. Fix: the planted fault cuts the start-up's PG pin to a dangling net and keeps the
+  instance; the bench then prints no figure (core current 0.0 nA, outside its band).
+
+## kt_ctrl
+- The notes of the first RTL cut (a START handshake lock-up, the acknowledge level, the name of
+  the shared object that vlnggen writes, `>` in a control-section `let`, a false alarm about a
+  missing Liberty in Yosys) were kept outside the repository and lost with that machine; they
+  are not reconstructed here. The RTL bench (`make rtl-test`) checks the fixed behaviour.
