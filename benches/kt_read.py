@@ -238,7 +238,10 @@ def startup():
 
 
 def brownout():
-    print(f"t_us = {settle_time('brownout.txt', 2.06e-3) * 1e6:.2f}")
+    d = load("brownout.txt")
+    core_current(d, 10e-6, 50e-6, "before the dip")
+    freq(d["time"], d["v(osc)"], 10e-6, 50e-6, "before the dip")
+    print(f"t_us = {settle_time('brownout.txt', 110e-6) * 1e6:.2f}")
 
 
 def trim():
