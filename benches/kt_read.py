@@ -23,9 +23,10 @@ WINDOW = 8 * T32          # s: the transistor runs' window, 244.14 us
 SETTLE = 30e-6            # s: settling before the first window
 TRIM_TEMPS = (0, 15, 20, 30, 50, 70, 85)
 ROW_TEMPS = (0, 15, 30, 50, 70, 85)
-# One-point trim (stretch row): the slope held fixed at its typical design value, dln(f)/dT in
-# 1/K, measured by `signoff sim signoff/kavel_therm.toml trim --corner tt --samples 0`.
-SLOPE_TYP = float(os.environ.get("KT_SLOPE_TYP", "nan"))
+# One-point trim (stretch row): the offset read at 50 degC, the slope held at its typical design
+# value s = (f70 - f30) / (40 K f50) = 0.4013 %/K, from
+# `signoff sim signoff/kavel_therm.toml trim --corner tt --samples 0` (no mismatch).
+SLOPE_TYP = 0.004013
 
 
 class NoReading(Exception):
@@ -257,9 +258,8 @@ def trim():
         print(f"error_c = {reading(f[T], f[30], f[70]) - T:.4f}")
     for T in (20, 30, 50, 70):
         print(f"error_20_70_c = {reading(f[T], f[30], f[70]) - T:.4f}")
-    if not math.isnan(SLOPE_TYP):
-        for T in ROW_TEMPS:
-            print(f"error_1pt_c = {50 + math.log(f[T] / f[50]) / SLOPE_TYP - T:.4f}")
+    for T in ROW_TEMPS:
+        print(f"error_1pt_c = {50 + (f[T] / f[50] - 1) / SLOPE_TYP - T:.4f}")
 
 
 def oppoint():

@@ -24,6 +24,17 @@ fix now in the sources. Newest last within each block.
 - **Model bin gap.** nfet_01v8 at W 0.42 L 20 failed in the kit's ss section. Fix: W 0.5 for the
   sense and kick stacks.
 
+- **The kick is not current-limited in effect (R8; open).** The kick stack sinks up to about
+  1 uA from PG, and the mirror copies what PG's reference branch carries, so while the kick is
+  on the core runs at 3 to 10 uA (3.2 uA peak in a normal start at tt, 0 degC; 9.7 uA with the
+  kick held on), and the ring near 1 to 2 MHz. With the kick held on for 3 ms (the planted fault
+  kick_late) the startup run did not finish within signoff's 30-minute limit, so the fault is
+  not caught (a time-out is no catch). Tried: a diode-connected nfet (W 2 or 8, L 1) on the kick
+  gate T, to set T's high level and mirror a fraction of the pull-up's current into the kick.
+  It failed: the pull-up itself then draws about 4 uA from VDDB while S is low, and the weaker
+  kick did not start the core at tt, 0 degC (6 nA after 400 us). Open: a kick limited to about
+  IU, with a weak pull-up, so that a stuck kick at most doubles the core current.
+
 ## kt_ring
 **F1. First cut: slope 0.144 %/K, flat at high temperature.**
 Cause: VREG (0.95 V) sat above Vsn + Vsp, the Vgs of the inverter nfet and pfet at IU. That
