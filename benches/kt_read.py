@@ -248,7 +248,7 @@ def brownout():
 def trim():
     """Per-sample two-point trim at 30 and 70 degC, read at the row temperatures.
 
-    The reading maps to temperature linearly in the count (see reading())."""
+    The reading maps the count to temperature with reading()."""
     f = {T: window_f(f"trim_{T}", SETTLE, SETTLE + WINDOW, f"{T} degC") for T in TRIM_TEMPS}
     for T in TRIM_TEMPS:
         print(f"f{T}_khz = {f[T] / 1e3:.4f}")
@@ -326,13 +326,26 @@ def interp(t, y, x):
     return y[lo] + (y[hi] - y[lo]) * (x - t[lo]) / (t[hi] - t[lo])
 
 
+# The reading's curvature constant, in degC: one design constant, the same for every part (the
+# per-part trim is still the two points at 30 and 70 degC). The ring's f(T) is convex; its
+# bow after a trim linear in N is +1.82 degC at 0 degC, -0.40 at 50 and +1.16 at 85 at tt,
+# nominal (`signoff sim signoff/kavel_therm.toml trim --corner tt --samples 0`). A term
+# K x (1 - x), zero at both trim points, takes it out: 1.5 degC left -0.02 to +0.31 there when
+# it was chosen (on the design as committed the same run gives -0.03 to +0.28). Chosen from that
+# nominal tt run alone, not from the mismatch samples or other corners.
+CURVE_K = 1.5
+
+
 def reading(fx, f30, f70):
-    """Two-point trim, linear in the count N (N = f x window): T = 30 + 40 (N - N30) / (N70 - N30).
+    """Two-point trim, linear in the count N (N = f x window), with the fixed curvature term:
+    x = (N - N30) / (N70 - N30), T = 30 + 40 x + CURVE_K x (1 - x).
 
     Linear in N, not in the period 1/N: the ring's comparator period is near linear in T and
     IU bends the other way, so the two curvatures partly cancel in N; in 1/N the error at 0 degC
-    is -7 to -11 degC at the five corners (docs/attempts.md, ring attempt 13)."""
-    return 30 + 40 * (fx - f30) / (f70 - f30)
+    is -7 to -11 degC at the five corners (docs/attempts.md, ring attempt 13). Linear in N alone
+    leaves up to +2.87 degC over the mismatch samples (docs/attempts.md, trim_error)."""
+    x = (fx - f30) / (f70 - f30)
+    return 30 + 40 * x + CURVE_K * x * (1 - x)
 
 
 BENCHES = {"oppoint": oppoint, "typ": typ, "osc": osc, "trim": trim, "power": power, "startup": startup, "brownout": brownout,

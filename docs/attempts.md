@@ -70,3 +70,44 @@ Other final runs (Q2 in kt_core):
   -0.088 / -0.088 / -0.088 V, and margin_xsp1_v is 0.310 / 0.196 / 0.400 V. With In = 14 IU (Q5)
   xsn1 still reads -0.069 V. See docs/failures.md (kt_ring, the oppoint note): the oppoint bench now reads the starve
   nfet as a switch.
+
+After the rail change (kt_rail diodes W 0.6, commit 5c5a9c3), `signoff sim signoff/kavel_therm.toml
+trim --corner C --samples 0` for each corner C gave s = 0.4013 (tt), 0.4167 (ss), 0.3867 (ff),
+0.4457 (sf) and 0.3712 (fs) %/K: the slope stretch row (s >= 0.4 %/K) is short at ff and fs.
+
+## trim_error with mismatch (row trim_error; issue 4, case 1)
+
+Run: `make signoff` (signoff run, trim bench, 30 mismatch samples a corner, 0 to 85 degC) on the
+Q2 design, linear-in-N reading, and offline re-readings of the same 150 samples' frequencies
+(one f per sample and temperature, printed by the trim bench) with the formulas below. Error =
+reading - true temperature, worst over 0, 15, 30, 50, 70 and 85 degC, in degC.
+
+| # | reading | tt | ss | ff | sf | fs | note |
+|---|---|---|---|---|---|---|---|
+| 1 | linear in N: T = 30 + 40 x, x = (N - N30)/(N70 - N30) | -0.72 .. +2.72 | -0.55 .. +2.12 | -0.63 .. +2.87 | -0.55 .. +2.03 | - | fails at tt and ff: the nominal bow (+1.82 at 0 degC, tt) plus mismatch |
+| 2 | linear in 1/N (issue 4's suggestion) | -7 to -11 at 0 degC, nominal, every corner | | | | | see F7: nothing cancels IU's concavity in 1/N |
+| 3 | linear in N plus a fixed curvature term: T = 30 + 40 x + K x (1 - x), K = 1.5 degC | -0.84 .. +1.00 | -1.50 .. +0.53 | -0.83 .. +1.16 | -1.70 .. +0.47 | -1.21 .. +0.21 (5 samples) | met in every sample read |
+
+K was chosen from the nominal tt run alone (`signoff sim signoff/kavel_therm.toml trim --corner tt
+--samples 0`: the bow after a linear-in-N trim is +1.82 degC at 0, -0.40 at 50 and +1.16 at 85;
+with K = 1.5 it is -0.02 to +0.31). It was not fitted to the mismatch samples or to the other
+corners; those were read afterwards. K is one design constant, the same for every part; the trim
+of each part is still two points. At fs only 5 samples had been read out before the run's log was
+lost, so fs with 30 samples is read first by the CI run of this design.
+
+## ripple_shift at ss (row ripple_shift; R5)
+
+Run: `signoff sim signoff/kavel_therm.toml ripple --corner ss` (100 mVpp, 1 MHz square, 20 ohm),
+each variant in its own clone; the rectification is in the PTAT loop (the core current moves,
+VREG moves 0.2 mV).
+
+| # | change in design/kt_ptat.sp | shift_c (degC) | icore shift | result |
+|---|---|---|---|---|
+| 1 | XCPG W 20 L 20 (PG to VDDB, about 0.8 pF) | 0.5268 | 0.22% | fails +-0.5 |
+| 2 | XCPG W 35 L 35 (about 2.4 pF) | 0.4283 | 0.168% | met |
+| 3 | XCPG W 50 L 50; and W 35 L 35 with XCNG W 30 L 30 | not read (the session ended before the runs did) | | |
+
+Kept: 2. With the current-limited kick in kt_startup as well (the design as committed), the same
+command gives 0.4022 degC at ss (core current +0.10%) and, with `--corner tt`, 0.4097 degC
+(core current -0.025%, VREG +0.17 mV). At tt the frequency moves 0.18% while the core current
+hardly moves, so what is left there comes by another path than the PTAT loop; it is not found yet.

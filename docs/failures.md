@@ -14,6 +14,12 @@ fix now in the sources. Newest last within each block.
 - **IU_RAIL off by the narrow-width and length effects.** The rail's single long-L pfet, scaled
   in W from the mirror unit, did not source IU. Fix: W 3 L 12 fitted to IU in simulation.
 
+- **The ripple shift reached 0.53 degC at ss (R5).** With PG bypassed to VDDB by about 0.8 pF,
+  the 100 mVpp, 1 MHz ripple through 20 ohm moved the core current by 0.22% (VREG by 0.21 mV):
+  the PTAT loop rectifies what is left on PG's gate-source voltage.
+  Fix: XCPG W 35 L 35 (about 2.4 pF): 0.428 degC at ss, icore 0.168%
+  (docs/attempts.md, ripple_shift).
+
 ## kt_startup
 - **A pfet kick could not start the core.** A pfet kick gated by the sense node S could pull PG
   no lower than S + |Vth|, about 1.1 V: not enough to turn the mirror on. Fix: an nfet kick
@@ -24,8 +30,8 @@ fix now in the sources. Newest last within each block.
 - **Model bin gap.** nfet_01v8 at W 0.42 L 20 failed in the kit's ss section. Fix: W 0.5 for the
   sense and kick stacks.
 
-- **The kick is not current-limited in effect (R8; open).** The kick stack sinks up to about
-  1 uA from PG, and the mirror copies what PG's reference branch carries, so while the kick is
+- **The kick is not current-limited in effect (R8; fixed by the limited kick, notes below).**
+  The kick stack sinks up to about 1 uA from PG, and the mirror copies what PG's reference branch carries, so while the kick is
   on the core runs at 3 to 10 uA (3.2 uA peak in a normal start at tt, 0 degC; 9.7 uA with the
   kick held on), and the ring near 1 to 2 MHz. With the kick held on for 3 ms (the planted fault
   kick_late) the startup run did not finish within signoff's 30-minute limit, so the fault is
@@ -34,6 +40,32 @@ fix now in the sources. Newest last within each block.
   It failed: the pull-up itself then draws about 4 uA from VDDB while S is low, and the weaker
   kick did not start the core at tt, 0 degC (6 nA after 400 us). Open: a kick limited to about
   IU, with a weak pull-up, so that a stuck kick at most doubles the core current.
+- **A stray sink on PG is amplified about 20 times (why the limit is a few nA).** With an ideal
+  sink on PG at tt, 0 degC, I(VDDB) settled at 310 nA for 10 nA and 660 nA for 40 nA (96 nA
+  with none): the PTAT loop's gain is near 1, so whatever the kick takes from PG, P5 supplies and
+  the mirror copies. Fix: a kick of a few nA, from an absolute limiter (the next notes).
+- **The first limited kick released early and started slowly.** A 10-pfet_01v8 stack (gate EB,
+  ~34 nA) fed a 3-unit nfet diode on T and the kick (two units in series, ~5.7 nA); E's
+  pull-down was starved by an NG copy so the kick held until NG rose. At tt, 0 degC the kick
+  took 300 us to pull PG (~1.5 pF) from VDDB to the mirror's threshold, then released at 55 nA
+  on the way up: about 700 us to settle. Cause: the sense released as soon as the pfet copy (which
+  carries the kick's own current) charged S, and a few nA move PG's first volt slowly. Fix:
+  MSK on S, a copy of the kick gone with T, so release waits for the core's own pull on PG; the
+  assist MA (gate NG) takes PG to ~1 V in ~40 us while NG is dead.
+- **The kick stuck on at ff, 85 degC, 1.98 V.** With MSK twice the kick (release when the core's
+  pull exceeds MS + one kick), I(VDDB) stayed at 461 nA for good: S balanced at 1.6 V, where the
+  lvt pull-up MPI is half on, so E never fell. Cause: the limiter runs in strong inversion, so
+  I_R (and the threshold) grows 2.5 x from 1.62 to 1.98 V, while the kicked core grows slower
+  than the kick (previous note). The startup bench ramps to 1.62 V only and would not have shown
+  it. Fix: MSK 1.5 x the kick (release at MS + kick/2): it released at 168 us at ff, 85 degC,
+  1.98 V, and at 212 and 222 us at ss and sf, 0 degC, 1.98 V.
+- **Held on, the kick still nearly tripled the core.** A 10- or 16-pfet limiter with a kick of
+  I_R/4 to I_R/6 (5.3 to 5.7 nA) held on gave 266 to 296 nA at tt, 0 degC. Fix: 20 pfets in the
+  limiter (I_R ~17 nA) and a 5-unit diode, kick I_R/5 ~3.4 nA: held on, I(VDDB) at tt, 0 degC is about 2.2 x its running value. It
+  costs start-up time at tt, 0 degC: about 550 us with the I_R/4 kick (exploration deck), 696 us
+  with I_R/5 (signoff, PG bypass 0.8 pF), and 1001 us once PG's bypass grew to about 2.4 pF for
+  the ripple row (`signoff sim signoff/kavel_therm.toml startup --corner tt,ss,ff,sf,fs`: 643 to
+  1172 us, the latest at sf, 0 degC; the limit is 2000 us).
 
 ## kt_ring
 **F1. First cut: slope 0.144 %/K, flat at high temperature.**
@@ -108,6 +140,13 @@ The edge that sets the period is the slow rise, and its starve pfet xsp1 keeps 0
 Fix: the oppoint bench reads the starve nfets as switches, as it reads the inverters' input
 devices, and saves the lvt model names; it reads the starve pfet, the current source of the slow
 edge, at its mid-swing crossing.
+
+**F10. Over the mismatch samples the trim error linear in N reached +2.87 degC (ff, 0 degC).**
+Cause: the nominal bow after a trim linear in N (+1.82 degC at 0 degC, +1.16 at 85, tt) leaves
+only 0.7 degC for mismatch, and mismatch moves the slope by 0.33 to 0.51 %/K between samples.
+Fix: a fixed curvature term in the reading, T = 30 + 40 x + K x (1 - x) with K = 1.5 degC, zero at
+both trim points (benches/kt_read.py reading(); docs/attempts.md, trim_error). The per-part trim
+is still two points; K is a design constant chosen from the nominal tt run.
 
 ## kt_rail
 - **The IU_RAIL pfet 6 mV short of its headroom at fs.** With W 0.42 diodes VG sat at 1.432 V at
