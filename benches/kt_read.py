@@ -239,9 +239,7 @@ def startup():
 
 
 def brownout():
-    d = load("brownout.txt")
-    core_current(d, 10e-6, 50e-6, "before the dip")
-    freq(d["time"], d["v(osc)"], 10e-6, 50e-6, "before the dip")
+    window_f("brownout.txt", 10e-6, 50e-6, "before the dip")  # live before the dip, or no figure
     print(f"t_us = {settle_time('brownout.txt', 110e-6) * 1e6:.2f}")
 
 
