@@ -76,7 +76,7 @@ XC4a IU_RING PG  PXR VDDB sky130_fd_pr__pfet_01v8_lvt W=2.8 L=4 as=0.812 ad=0.81
 XC4b IU_RING PG  PXR VDDB sky130_fd_pr__pfet_01v8_lvt W=2.8 L=4 as=0.812 ad=0.812 ps=6.18 pd=6.18 $ IU_RING cascode 2 of 2
 
 * ---- bypass (R5): MIM, about 2 fF/um2; the pfet gates (8 x 40 um2) add their own capacitance to VDDB
-XCPG PG  VDDB sky130_fd_pr__cap_mim_m3_1 W=35 L=35 $ PG to VDDB, ~2.4 pF (1225 um2 at ~2 fF/um2): Vsg holds through supply edges; 0.8 pF let the ripple shift reach 0.53 degC at ss (docs/attempts.md, ripple)
+XCPG PG  VDDB sky130_fd_pr__cap_mim_m3_1 W=35 L=35 $ PG to VDDB, ~2.4 pF (1225 um2 at ~2 fF/um2): Vsg holds through supply edges; 0.8 pF let the ripple shift reach 0.53 degC at ss (docs/attempts.md, ripple_shift)
 XCNG NG  VSS  sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ NG to VSS, ~0.2 pF
 
 * ---- estimated wire load until drawn

@@ -17,7 +17,8 @@
 *   MK (1 unit, gate T) sinks I_R/5 ~ 3.4 nA from PG. Held on for good (planted fault kick_late),
 *   I(VDDB) at tt 0 degC is ~2.2 x its running value, not the 30 to 100 x of an unlimited kick.
 *   Assist MA (pfet, source PG, gate NG): while NG is dead and PG near VDDB it pulls PG down to
-*   about |Vth| (~1 V), then turns off (Vsg = PG - NG < 0 once NG is up): PG reaches 1 V in ~40 us, not ~200 us.
+*   about |Vth| (~1 V), then turns off (Vsg = PG - NG < 0 once NG is up): PG reaches 1 V in ~40 us, not ~200 us
+*   (with PG bypassed by 0.8 pF; it is about 2.4 pF now).
 * Running: S at VDDB, E at VSS, EB at VDDB: ML off (Vsg 0), MKD holds T at VSS (the kick's gate at
 *   its source, R6), MAS (gate E at VSS) breaks the assist path, MSK is off.
 * Quiescent current: the nfet copy MS, about 3 nA (2.9 nA tt 27 degC, 3.8 nA ff 85 degC).
