@@ -9,9 +9,4 @@ XSTART VDDB VSS PG NG kt_startup
 XRAIL VDD VSS IU_RAIL VREG kt_rail
 XRING VREG VSS IU_RING RO kt_ring
 XLS VREG VDD VSS RO OSC kt_lshift
-* estimated wire loads until drawn (the block-to-block nets)
-CW1 IU_RAIL VSS 5f
-CW2 IU_RING VSS 5f
-CW3 RO VSS 3f
-CW4 OSC VSS 3f
 .ends kt_core

@@ -18,10 +18,6 @@ XP1 A RO VREG VREG sky130_fd_pr__pfet_01v8_lvt W=0.42 L=4 as=0.1218 ad=0.1218 ps
 XN2 AB A VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * INV2 pfet: lvt (R3); as XN2
 XP2 AB A VREG VREG sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-CWA A VSS 1f
-* estimated wire load until drawn
-CWAB AB VSS 1f
-* estimated wire load until drawn
 *
 * --- cross-coupled level shifter on VDD
 * pull-down nfets: gate swing only VREG; W=1 L=0.5 gives at least 2x the pull-up current at
@@ -33,10 +29,6 @@ XN4 Y AB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.
 XP3 X Y VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * as XP3 (matched, separate instance)
 XP4 Y X VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-CWX X VSS 1f
-* estimated wire load until drawn
-CWY Y VSS 1f
-* estimated wire load until drawn
 *
 * --- output inverter on VDD
 * nfet: W min, L=0.5 drives about 3 fF (inv_1 input and wire) in ns; longer L limits crowbar
@@ -48,6 +40,4 @@ XP5 OSC X VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 as=0.2436 ad=0.2436 ps=2.
 XN6 VSS Y VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * dummy as XP5, drain and source on VDD
 XP6 VDD Y VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-CWO OSC VSS 2f
-* estimated wire load until drawn
 .ends kt_lshift

@@ -23,8 +23,4 @@ XCR VREG VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 * VG filter: 10 x 10 um MIM (about 0.2 pF) against the follower's Cgd coupling of VDD ripple;
 * with the diodes' about 2 MOhm at 20 nA it corners near 0.4 MHz, under the 1 MHz ripple.
 XCG IU_RAIL VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-* estimated wire loads until drawn
-CW1 MID VSS 2f
-CW2 IU_RAIL VSS 5f
-CW3 VREG VSS 10f
 .ends kt_rail

@@ -74,8 +74,6 @@ XSN1 S1 IU_RING VSS VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=8 as=4.64 ad=4.64 ps=
 * stage load: a 4x4 um MIM (about 32 fF), linear. It puts f at about 260 kHz at tt, 30 degC, and
 * 200 to 380 kHz over corners, temperature and supply
 XCL1 N1 VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
-* estimated wire load until drawn
-CW1 N1 VSS 2f
 *
 * --- stage 2: input N1, output N2
 * starve pfet: as stage 1
@@ -88,8 +86,6 @@ XIN2 N2 N1 S2 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8
 XSN2 S2 IU_RING VSS VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=8 as=4.64 ad=4.64 ps=32.58 pd=32.58
 * stage load: as stage 1
 XCL2 N2 VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
-* estimated wire load until drawn
-CW2 N2 VSS 2f
 *
 * --- stage 3: input N2, output RO
 * starve pfet: as stage 1
@@ -102,6 +98,4 @@ XIN3 RO N2 S3 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8
 XSN3 S3 IU_RING VSS VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=8 as=4.64 ad=4.64 ps=32.58 pd=32.58
 * stage load: as stage 1 (kt_lshift's input adds to it)
 XCL3 RO VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
-* estimated wire load until drawn
-CW3 RO VSS 2f
 .ends kt_ring

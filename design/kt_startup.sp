@@ -92,45 +92,4 @@ XMK PG T VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 as=0.145 ad=0.145 ps=1.58 pd
 XMA AX NG PG VDDB sky130_fd_pr__pfet_01v8 W=0.42 L=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ assist: on only while PG - NG > |Vth| (NG dead, PG near VDDB), off at every running point (Vsg < 0)
 XMAS AX E VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=4 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ assist switch: breaks the path whenever the kick is off (gate E at its source)
 
-* ---- estimated wire load until drawn
-CWS S VSS 2f $ estimated wire load until drawn
-CWE E VSS 2f $ estimated wire load until drawn
-CWEB EB VSS 2f $ estimated wire load until drawn
-CWT T VSS 2f $ estimated wire load until drawn
-CWEN EN VSS 1f $ estimated wire load until drawn
-CWAX AX VSS 1f $ estimated wire load until drawn
-CWMSKB MSKB VSS 1f $ estimated wire load until drawn
-CWMS1 MS1 VSS 1f $ estimated wire load until drawn
-CWMS2 MS2 VSS 1f $ estimated wire load until drawn
-CWMS3 MS3 VSS 1f $ estimated wire load until drawn
-CWMS4 MS4 VSS 1f $ estimated wire load until drawn
-CWMS5 MS5 VSS 1f $ estimated wire load until drawn
-CWMS6 MS6 VSS 1f $ estimated wire load until drawn
-CWMS7 MS7 VSS 1f $ estimated wire load until drawn
-CWMG1 MG1 VSS 1f $ estimated wire load until drawn
-CWMG2 MG2 VSS 1f $ estimated wire load until drawn
-CWMG3 MG3 VSS 1f $ estimated wire load until drawn
-CWMG4 MG4 VSS 1f $ estimated wire load until drawn
-CWMG5 MG5 VSS 1f $ estimated wire load until drawn
-CWMG6 MG6 VSS 1f $ estimated wire load until drawn
-CWMG7 MG7 VSS 1f $ estimated wire load until drawn
-CWML1 ML1 VSS 1f $ estimated wire load until drawn
-CWML2 ML2 VSS 1f $ estimated wire load until drawn
-CWML3 ML3 VSS 1f $ estimated wire load until drawn
-CWML4 ML4 VSS 1f $ estimated wire load until drawn
-CWML5 ML5 VSS 1f $ estimated wire load until drawn
-CWML6 ML6 VSS 1f $ estimated wire load until drawn
-CWML7 ML7 VSS 1f $ estimated wire load until drawn
-CWML8 ML8 VSS 1f $ estimated wire load until drawn
-CWML9 ML9 VSS 1f $ estimated wire load until drawn
-CWML10 ML10 VSS 1f $ estimated wire load until drawn
-CWML11 ML11 VSS 1f $ estimated wire load until drawn
-CWML12 ML12 VSS 1f $ estimated wire load until drawn
-CWML13 ML13 VSS 1f $ estimated wire load until drawn
-CWML14 ML14 VSS 1f $ estimated wire load until drawn
-CWML15 ML15 VSS 1f $ estimated wire load until drawn
-CWML16 ML16 VSS 1f $ estimated wire load until drawn
-CWML17 ML17 VSS 1f $ estimated wire load until drawn
-CWML18 ML18 VSS 1f $ estimated wire load until drawn
-CWML19 ML19 VSS 1f $ estimated wire load until drawn
 .ends kt_startup
