@@ -24,6 +24,20 @@ test: rtl-test cosim
 signoff: cosim
 	signoff run $(CONFIG)
 
+# The drawn core: Magic writes build/layout/kt_core.gds (and one GDS a block); signoff extracts
+# it to build/extracted/kt_core.spice; capm runs the kit's full-deck MIM rules on the GDS.
+.PHONY: layout extract capm
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/kt_core.tcl < /dev/null
+
+extract: layout
+	signoff extract signoff/kt_core.toml
+
+capm: layout
+	python3 layout/capm_check.py build/layout/kt_core.gds
+
 clean:
 	rm -rf build
 

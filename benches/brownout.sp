@@ -12,10 +12,10 @@ VMD rail vddd 0
 XDUT vddb vddd 0 osc vreg kt_core
 .ic v(xdut.ro)=0
 .control
-save v(osc) i(vmb) v(xdut.pg) v(xdut.ng) v(xdut.xstart.t)
+save v(osc) i(vmb) v(xdut.xstart.t)
 tran 1u 3.11m
 set wr_singlescale
 set wr_vecnames
-wrdata brownout.txt v(osc) i(vmb) v(xdut.pg) v(xdut.ng) v(xdut.xstart.t)
+wrdata brownout.txt v(osc) i(vmb) v(xdut.xstart.t)
 .endc
 .end

@@ -13,6 +13,7 @@ within 1.5 medians of either end), or when the core current is outside its band.
 """
 import math
 import os
+import re
 import sys
 
 OSC_VTH = 0.8             # V: OSC is rail to rail on VDD; any mid level reads the same periods
@@ -21,6 +22,8 @@ ICORE_BAND = (30e-9, 600e-9)   # A: I(VDDB) of a live core with the kick off (tt
 T32 = 1.0 / 32768         # s: one cycle of the 32.768 kHz clock
 WINDOW = 8 * T32          # s: the transistor runs' window, 244.14 us
 SETTLE = 30e-6            # s: settling before the first window
+RIPPLE_ON = 518.3e-6      # s: the ripple's amplitude steps up (benches/ripple.sp)
+STEP_END = 528.3e-6       # s: the end of the 10 us supply step (benches/supply.sp)
 TRIM_TEMPS = (0, 15, 20, 30, 50, 70, 85)
 ROW_TEMPS = (0, 15, 30, 50, 70, 85)
 # One-point trim (stretch row): the offset read at 50 degC, the slope held at its typical design
@@ -112,33 +115,68 @@ def slope_per_k(f30, f70):
     return s
 
 
-def shift_bench(prefix):
+CHANGE_AFTER = 4           # windows read after the step or the ripple's onset
+SETTLED_TOL = 1e-4         # a settled window agrees with the next within 0.01%
+
+
+def settled_window(t, osc, start):
+    """The first window after start whose next window agrees within 0.01%: (a, b, f)."""
+    spans = [(start + k * WINDOW, start + (k + 1) * WINDOW) for k in range(CHANGE_AFTER)]
+    if t[-1] < spans[-1][1] - 1e-9:
+        raise NoReading(f"the run ends at {t[-1] * 1e6:.1f} us, before its last window")
+    fs = [freq(t, osc, a, b, f"window {k + 1} after the change") for k, (a, b) in enumerate(spans)]
+    for k in range(1, CHANGE_AFTER - 1):
+        if abs(fs[k + 1] / fs[k] - 1) <= SETTLED_TOL:
+            return spans[k][0], spans[k][1], fs[k]
+    raise NoReading("no window after the change agrees with the next within 0.01%: not settled")
+
+
+def worst_abs(values):
+    """The value of largest magnitude (the first of equal ones)."""
+    if not values:
+        raise NoReading("no values to pick a worst from")
+    worst = values[0]
+    for v in values[1:]:
+        if abs(v) > abs(worst):
+            worst = v
+    return worst
+
+
+def shift_bench(prefix, start, larger_of_both):
     """supply and ripple: the shift of the reading between two windows, in degC.
 
     Windows 1 and 2 are the two clean (or 1.62 V) windows back to back after settling; they
-    must agree within 0.01%. Window 3 is read after the change and at least 200 us of settling.
+    must agree within 0.01%. After the change (the step's end, or the ripple's onset) the run
+    reads four more windows: the first opens with the change, and the settled one is the first
+    that agrees with the next within 0.01%. The ripple row holds the larger shift of the two;
+    the supply row holds the settled one and prints the first as information.
     """
     s = slope_per_k(window_f("slope_30", SETTLE, SETTLE + WINDOW, "slope at 30 degC"),
                     window_f("slope_70", SETTLE, SETTLE + WINDOW, "slope at 70 degC"))
     d = load(f"{prefix}.txt")
     t, osc = d["time"], d["v(osc)"]
     w1, w2 = SETTLE, SETTLE + WINDOW
-    w3 = t[-1] - WINDOW
     f1 = freq(t, osc, w1, w1 + WINDOW, "window 1")
     f2 = freq(t, osc, w2, w2 + WINDOW, "window 2")
-    f3 = freq(t, osc, w3, t[-1], "window 3")
-    i2 = core_current(d, w2, w2 + WINDOW, "window 2")
-    i3 = core_current(d, w3, t[-1], "window 3")
-    if abs(f2 / f1 - 1) > 1e-4:
+    if abs(f2 / f1 - 1) > SETTLED_TOL:
         raise NoReading(f"the two first windows differ by {abs(f2 / f1 - 1) * 100:.4f}%: not settled")
+    i2 = core_current(d, w2, w2 + WINDOW, "window 2")
+    fa = freq(t, osc, start, start + WINDOW, "first window after the change")
+    a3, b3, f3 = settled_window(t, osc, start)
+    i3 = core_current(d, a3, b3, "settled window")
+    v2 = mean(t, d["v(vreg)"], w2, w2 + WINDOW)
+    v3 = mean(t, d["v(vreg)"], a3, b3)
+    first, settled = (fa - f2) / s, (f3 - f2) / s
     print(f"slope_pct_k = {100 * s / f2:.4f}")
     print(f"f_before_khz = {f2 / 1e3:.4f}")
-    print(f"f_after_khz = {f3 / 1e3:.4f}")
+    print(f"f_first_khz = {fa / 1e3:.4f}")
+    print(f"f_settled_khz = {f3 / 1e3:.4f}")
+    print(f"settled_at_us = {a3 * 1e6:.1f}")
     print(f"icore_shift_pct = {100 * (i3 / i2 - 1):.4f}")
-    v2 = mean(t, d["v(vreg)"], w2, w2 + WINDOW)
-    v3 = mean(t, d["v(vreg)"], w3, t[-1])
     print(f"vreg_shift_mv = {1e3 * (v3 - v2):.4f}")
-    print(f"shift_c = {(f3 - f2) / s:.4f}")
+    print(f"shift_first_c = {first:.4f}")
+    print(f"shift_settled_c = {settled:.4f}")
+    print(f"shift_c = {worst_abs([first, settled]) if larger_of_both else settled:.4f}")
 
 
 def osc():
@@ -243,11 +281,30 @@ def brownout():
     print(f"t_us = {settle_time('brownout.txt', 110e-6) * 1e6:.2f}")
 
 
+# The trim deck stops each temperature's transient at the 21st rising edge of OSC after SETTLE
+# (its measure's td), so a reading holds 20 whole periods
+TRIM_PERIODS = 20
+
+
+def periods_f(path, a, periods, what):
+    """Frequency from a to the end of a run file, over at least the given whole periods."""
+    d = load(path)
+    t, osc = d["time"], d["v(osc)"]
+    if t[-1] <= a:
+        raise NoReading(f"{what}: the run ends at {t[-1] * 1e6:.1f} us, before its settling time")
+    core_current(d, a, t[-1], what)
+    edges = [x for x in rising(t, osc) if x >= a]
+    if len(edges) < periods + 1:
+        raise NoReading(f"{what}: {max(len(edges) - 1, 0)} whole periods after settling, "
+                        f"fewer than {periods}")
+    return freq(t, osc, a, t[-1], what)
+
+
 def trim():
     """Per-sample two-point trim at 30 and 70 degC, read at the row temperatures.
 
     The reading maps the count to temperature with reading()."""
-    f = {T: window_f(f"trim_{T}", SETTLE, SETTLE + WINDOW, f"{T} degC") for T in TRIM_TEMPS}
+    f = {T: periods_f(f"trim_{T}", SETTLE, TRIM_PERIODS, f"{T} degC") for T in TRIM_TEMPS}
     for T in TRIM_TEMPS:
         print(f"f{T}_khz = {f[T] / 1e3:.4f}")
     s = (f[70] - f[30]) / (40 * f[50])
@@ -281,9 +338,14 @@ def oppoint():
     if not devs:
         raise NoReading("no device parameters saved")
     margins = {}
+    stacked = {}
     for dev in devs:
         name = dev.split(".")[-2]
         vds, vdsat = d[dev + "[vds]"], d[dev + "[vdsat]"]
+        stack = STACK_UNIT.match(name)
+        if stack:
+            stacked.setdefault(stack.group(1), {})[int(stack.group(2))] = (vds, vdsat)
+            continue
         if name in STARVE:
             node, edge = STARVE[name]
             v = d[node] if edge == "rise" else [-x for x in d[node]]
@@ -295,6 +357,11 @@ def oppoint():
         else:
             m = abs(mean(t, vds, a, b)) - max(abs(mean(t, vdsat, a, b)), knee_wi)
         margins[name] = m
+    for name, units in stacked.items():
+        if sorted(units) != list(range(1, len(units) + 1)) or len(units) < 2:
+            raise NoReading(f"{name}: series units {sorted(units)} saved, not 1 to N")
+        vds = sum(abs(mean(t, units[k][0], a, b)) for k in units)
+        margins[name] = vds - max(abs(mean(t, units[1][1], a, b)), knee_wi)
     print(f"vg_v = {mean(t, d['v(xdut.iu_rail)'], a, b):.4f}")
     print(f"vreg_v = {mean(t, d['v(vreg)'], a, b):.4f}")
     for name, m in sorted(margins.items()):
@@ -309,6 +376,9 @@ def oppoint():
 # pfet; the inverters' input pfets are switches and have no knee to keep), and the starve
 # device read at its stage output's mid-swing crossing.
 VREG_PFETS = ("xmpd", "xsp1")
+# A series stack (units NAME1 drain side to NAMEn source side) is read as one device: the sum of
+# its units' Vds beyond the top unit's knee.
+STACK_UNIT = re.compile(r"^(xmc[xy])(\d)$")
 STARVE = {"xsp1": ("v(xdut.xring.n1)", "rise")}
 
 
@@ -346,8 +416,156 @@ def reading(fx, f30, f70):
     return 30 + 40 * x + CURVE_K * x * (1 - x)
 
 
+def lshift():
+    """Level shifter at fs, 1.98 V, 0 degC (R4): the latch's pull-down to pull-up ratio.
+
+    The ratio of one side is the latch nfet's drain current with its gate at VREG over the
+    opposing cross-coupled pfet's with its gate at VSS, both drains at VDD/2: the latch in its
+    old state at the moment it must flip. It is read on the deck's two held copies (XFX, XFY)
+    at the end of the run, and the smaller side is the figure. It prints only if the driven copy
+    toggles: every RO edge in the read window (after the first period) is followed by an OSC edge
+    of the opposite sense through VDD/2 before the next RO edge, and OSC swings within 10% of both
+    rails."""
+    d = load("lshift.txt")
+    t, ro, osc = d["time"], d["v(ro)"], d["v(osc)"]
+    vdd, vreg = d["v(vdd)"][-1], d["v(vreg)"][-1]
+    start = LSHIFT_DELAY + LSHIFT_PERIOD
+    ro_up = [(x, "rise") for x in rising(t, ro, 0.5 * vreg) if x > start]
+    ro_down = [(x, "fall") for x in rising(t, [-v for v in ro], -0.5 * vreg) if x > start]
+    osc_up = rising(t, osc, 0.5 * vdd)
+    osc_down = rising(t, [-v for v in osc], -0.5 * vdd)
+    edges = sorted(ro_up + ro_down)
+    if len(edges) < 2 * LSHIFT_PERIODS:
+        raise NoReading(f"{len(edges)} RO edges in the read window, fewer than {2 * LSHIFT_PERIODS}")
+    toggles = 0
+    for k, (x, sense) in enumerate(edges):
+        end = edges[k + 1][0] if k + 1 < len(edges) else t[-1]
+        if not any(x < y < end for y in (osc_down if sense == "rise" else osc_up)):
+            raise NoReading(f"OSC does not follow the RO {sense} at {x * 1e6:.3f} us")
+        toggles += 1
+    window = [v for x, v in zip(t, osc) if x > start]
+    if max(window) < 0.9 * vdd or min(window) > 0.1 * vdd:
+        raise NoReading(f"OSC swings only {min(window):.3f} to {max(window):.3f} V")
+    if d["v(xfx.a)"][-1] < vreg - 0.01 or d["v(xfy.ab)"][-1] < vreg - 0.01:
+        raise NoReading("a held copy's latch nfet gate is not at VREG")
+    sides = {}
+    for side, nfet, pfet in (("x", "xfx.xn3", "xfx.xp3"), ("y", "xfy.xn4", "xfy.xp4")):
+        i_n = abs(d[f"@m.{nfet}.msky130_fd_pr__nfet_01v8[id]"][-1])
+        i_p = abs(d[f"@m.{pfet}.msky130_fd_pr__pfet_01v8[id]"][-1])
+        if i_p == 0:
+            raise NoReading(f"side {side}: no pull-up current")
+        sides[side] = (i_n, i_p)
+    for side, (i_n, i_p) in sides.items():
+        print(f"i_pulldown_{side}_ua = {i_n * 1e6:.4f}")
+        print(f"i_pullup_{side}_ua = {i_p * 1e6:.4f}")
+    print(f"toggles = {toggles}")
+    ratios = {side: i_n / i_p for side, (i_n, i_p) in sides.items()}
+    print(f"ratio_x = {ratios['x']:.4f}")
+    print(f"ratio_y = {ratios['y']:.4f}")
+    print(f"ratio = {min(ratios.values()):.4f}")
+
+
+# The lshift deck's RO: its first edge, its period, and the whole periods after the first
+LSHIFT_DELAY = 1e-6
+LSHIFT_PERIOD = 4.6e-6
+LSHIFT_PERIODS = 5
+
+
+def mos_terminals(block, net):
+    """Drain and source terminals on net of the MOS devices in design/BLOCK.sp: (name, model, d or s)."""
+    path = os.path.join(ROOT, "design", f"{block}.sp")
+    if not os.path.exists(path):
+        raise NoReading(f"{path} is missing")
+    lines = []
+    with open(path) as fh:
+        for line in fh:
+            line = line.split("$")[0].strip()
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            elif line and not line.startswith("*"):
+                lines.append(line)
+    found = []
+    for line in lines:
+        parts = line.split()
+        if not parts[0].upper().startswith("X") or len(parts) < 6 or "fet_" not in parts[5]:
+            continue
+        drain, _, source, _ = (p.upper() for p in parts[1:5])
+        for term, node in (("d", drain), ("s", source)):
+            if node == net.upper():
+                found.append((parts[0].lower(), parts[5].lower(), term))
+    if not found:
+        raise NoReading(f"no MOS terminal on {net} in {path}")
+    return found
+
+
+def leakage():
+    """Stray current on PG, VX, VY and ring stage 1's P1 and N1 at ff, 85 degC (R6), in % of IU.
+
+    A node's stray current is the sum of magnitudes, over every MOS drain and source on it (found
+    in the design files), of the junction current (ibd or ibs), the GIDL current and, at a drain,
+    the impact-ionisation current, plus the channel current of each device there that must be
+    off (LEAK_OFF). Magnitudes are added, so no leak is credited against another. IU is the pair A
+    branch current (XP1a plus XP1b). The ring is frozen with stage 1 mid-rise, and each stage's
+    slow edge sees the same strays in turn, so one stage stands for the ring. Values are read at
+    the end of the run, which must agree with its start within 0.1% (IU) and keep the kick off."""
+    d = {(k if k.startswith("@") or k == "time" else
+          f"i({k[:-7]})" if k.endswith("#branch") else f"v({k})"): v
+         for k, v in load("leakage.txt").items()}
+    icore = d["i(vmb)"]
+    if not ICORE_BAND[0] <= icore[-1] <= ICORE_BAND[1]:
+        raise NoReading(f"core current {icore[-1] * 1e9:.1f} nA outside its band")
+    iu_run = [abs(a) + abs(b) for a, b in zip(d["@m.xdut.xptat.xp1a.msky130_fd_pr__pfet_01v8[id]"],
+                                              d["@m.xdut.xptat.xp1b.msky130_fd_pr__pfet_01v8[id]"])]
+    iu = iu_run[-1]
+    if abs(iu_run[0] / iu - 1) > 1e-3:
+        raise NoReading(f"IU moves from {iu_run[0] * 1e9:.3f} to {iu * 1e9:.3f} nA: a false operating point")
+    if max(d["v(xdut.xstart.t)"]) > KICK_OFF_V:
+        raise NoReading("the kick is on")
+    if abs(d["v(xdut.xring.n1)"][-1] - 0.2) > 1e-3:
+        raise NoReading("stage 1 is not held mid-rise")
+    strays = {}
+    seen = set()
+    for node, places in LEAK_NODES.items():
+        total = 0.0
+        for block, inst, net in places:
+            for dev, model, term in mos_terminals(block, net):
+                name = f"@m.{inst}.{dev}.m{model}"
+                parts = ["ibd", "igidl", "isub"] if term == "d" else ["ibs", "igisl"]
+                if f"{inst}.{dev}" in LEAK_OFF:
+                    parts.append("id")
+                    seen.add(f"{inst}.{dev}")
+                for part in parts:
+                    key = f"{name}[{part}]"
+                    if key not in d:
+                        raise NoReading(f"{key} is not saved by the deck")
+                    total += abs(d[key][-1])
+        strays[node] = total
+    for dev in LEAK_OFF:
+        if dev not in seen:
+            raise NoReading(f"{dev} is off but has no terminal on the summed nodes")
+    print(f"iu_na = {iu * 1e9:.3f}")
+    for node, stray in strays.items():
+        print(f"leak_{node}_pa = {stray * 1e12:.3f}")
+    for node, stray in strays.items():
+        print(f"leak_{node}_pct = {100 * stray / iu:.5f}")
+    print(f"leak_pct = {100 * sum(strays.values()) / iu:.5f}")
+
+
+# Nodes whose stray current the leakage bench sums: (block file, instance in the deck, net)
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+LEAK_NODES = {"pg": [("kt_ptat", "xdut.xptat", "PG"), ("kt_startup", "xdut.xstart", "PG")],
+              "vx": [("kt_ptat", "xdut.xptat", "VX")],
+              "vy": [("kt_ptat", "xdut.xptat", "VY")],
+              "p1": [("kt_ring", "xdut.xring", "P1")],
+              "n1": [("kt_ring", "xdut.xring", "N1")]}
+# Devices that are off in the frozen state: the kick, the assist, stage 1's input nfet
+LEAK_OFF = ("xdut.xstart.xmk", "xdut.xstart.xma", "xdut.xring.xin1")
+
+
 BENCHES = {"oppoint": oppoint, "typ": typ, "osc": osc, "trim": trim, "power": power, "startup": startup, "brownout": brownout,
-           "supply": lambda: shift_bench("step"), "ripple": lambda: shift_bench("ripple")}
+           "lshift": lshift, "leakage": leakage,
+           "supply": lambda: shift_bench("step", STEP_END, False),
+           "ripple": lambda: shift_bench("ripple", RIPPLE_ON, True)}
 
 if __name__ == "__main__":
     os.chdir(os.environ.get("SIGNOFF_DIR", "."))

@@ -9,10 +9,10 @@ VMD rail vddd 0
 XDUT vddb vddd 0 osc vreg kt_core
 .ic v(xdut.ro)=0
 .control
-save v(osc) v(vreg) i(vmb) i(vmd)
+save v(osc) v(vreg) i(vmb)
 tran 100n 274.2u
 set wr_singlescale
 set wr_vecnames
-wrdata osc.txt v(osc) v(vreg) i(vmb) i(vmd)
+wrdata osc.txt v(osc) v(vreg) i(vmb)
 .endc
 .end

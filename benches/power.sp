@@ -12,10 +12,10 @@ XDUT vddb vddd 0 osc vreg kt_core
 XLOAD osc 0 0 vlog vlog oscb sky130_fd_sc_hd__inv_1
 .ic v(xdut.ro)=0
 .control
-save v(osc) v(vreg) v(rail) i(vmb) i(vmd)
+save v(osc) v(rail) i(vmb) i(vmd)
 tran 100n 274.2u
 set wr_singlescale
 set wr_vecnames
-wrdata power.txt v(osc) v(vreg) v(rail) i(vmb) i(vmd)
+wrdata power.txt v(osc) v(rail) i(vmb) i(vmd)
 .endc
 .end

@@ -3,8 +3,9 @@ kavel-therm ripple bench: reading shift with 100 mVpp, 1 MHz square ripple about
 * the shared rail makes it. The square wave runs from t=0 at zero amplitude, so clean and rippled
 * windows share the same breakpoints (R9); its amplitude steps to ripple_vpp at 518.3 us. First
 * the slope at 30 and 70 degC (clean); then at the run's temperature two clean windows (they must
-* agree within 0.01%), 200 us with ripple, one rippled window. The step run's maxstep is the ring
-* period at 30 degC over 500. ripple_vpp = 0 is the bench's own zero check (reads below 0.05 degC).
+* agree within 0.01%) and four rippled windows, the first opening with the ripple (R13). The step
+* run's maxstep is the ring period at 30 degC over 500. ripple_vpp = 0 is the bench's own zero
+* check (reads below 0.05 degC).
 .include design/kt_core.sp
 .param ripple_vpp = 0.1
 VSQ sq 0 PULSE(-0.5 0.5 0 2n 2n 498n 1u)
@@ -32,7 +33,7 @@ let ms = tper / 500
 set maxstep = $&ms
 set temp = $tnow
 alter @ven[pwl] = [ 0 0 518.3u 0 518.302u 1 1 1 ]
-tran 100n 962.45u 0 $maxstep
+tran 100n 1495u 0 $maxstep
 wrdata ripple.txt v(osc) v(vreg) i(vmb)
 .endc
 .end

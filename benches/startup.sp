@@ -9,10 +9,10 @@ VMB rail vddb 0
 VMD rail vddd 0
 XDUT vddb vddd 0 osc vreg kt_core
 .control
-save v(osc) i(vmb) v(xdut.pg) v(xdut.ng) v(xdut.xstart.t)
+save v(osc) i(vmb) v(xdut.xstart.t)
 tran 1u 3m uic
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt v(osc) i(vmb) v(xdut.pg) v(xdut.ng) v(xdut.xstart.t)
+wrdata startup.txt v(osc) i(vmb) v(xdut.xstart.t)
 .endc
 .end

@@ -28,12 +28,12 @@ aout [d_done d_c11 d_c10 d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0]
 .model d2a dac_bridge(out_low=0 out_high=1)
 
 .control
-save v(osc) v(vreg) v(clk32k) i(vmb) i(vmd) v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6)
+save v(osc) v(vreg) v(clk32k) i(vmb) v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6)
 + v(c7) v(c8) v(c9) v(c10) v(c11)
 tran 100n 420u
 set wr_singlescale
 set wr_vecnames
-wrdata typ.txt v(osc) v(vreg) v(clk32k) i(vmb) i(vmd) v(done) v(c0) v(c1) v(c2) v(c3) v(c4)
+wrdata typ.txt v(osc) v(vreg) v(clk32k) i(vmb) v(done) v(c0) v(c1) v(c2) v(c3) v(c4)
 + v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11)
 .endc
 .end

@@ -41,15 +41,25 @@ XM3c NB NB VY VSS sky130_fd_pr__nfet_01v8 W=8 L=8 as=2.32 ad=2.32 ps=16.58 pd=16
 XM3d NB NB VY VSS sky130_fd_pr__nfet_01v8 W=8 L=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ top unit 4 of 4
 XM4  VY NB VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ bottom: sinks I + I/2
 
-* ---- VY-to-VX copy: W 12.5 L 20 = 250 um2 each, sigma(Vos) = sqrt2 x 3.356 mV/sqrt(250) = 0.30 mV (R7);
-* the P3/P5 unit mismatch adds nUT x dI/I on top (10 seeds: sigma(VX - VY) 0.7 mV in all)
-XMCY DY NC VY VSS sky130_fd_pr__nfet_01v8 W=12.5 L=20 as=3.625 ad=3.625 ps=25.58 pd=25.58 $ copy diode (gate on NC, above its cascode), I/2: NC = VY + Vgs
-XMCX DX NC VX VSS sky130_fd_pr__nfet_01v8 W=12.5 L=20 as=3.625 ad=3.625 ps=25.58 pd=25.58 $ copy follower, I/2: holds VX at VY
-* copy cascodes, nfet_01v8_lvt W 16 L 16, gates on NG (~0.12 V above NC): DX = DY = NG - Vgs(lvt) ~ 0.28 V,
-* so MCX and MCY both run ~0.2 V (8 UT) into saturation and MCX's Vds no longer follows PG
-* (without them DIBL on MCX moved VX by 1.2 mV and IU by 10% over 1.62-1.98 V)
-XNCY NC NG DY VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=16 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ copy Y cascode: long for low DIBL, W/L 1 so Vgs leaves ~0.2 V for its own Vds
-XNCX PG NG DX VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=16 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ copy X cascode: drives PG, matched to XNCY
+* ---- VY-to-VX copy: each side four W 3.125 L 20 units in series (250 um2 a side, as before, so
+* sigma(Vos) = sqrt2 x 3.356 mV/sqrt(250) = 0.30 mV, R7). W/L 0.039 lifts Vgs by about 0.14 V over
+* one W 12.5 L 20 device: that is the Y stack's headroom when hot (R15). With one device, ff 85 degC
+* 1.98 V left XNCY 0.022 V beyond its knee (NC - VY = 0.363 V for both stack devices); now about 0.26
+* and 0.24 V of Vds for XNCY and the copy (scratch operating point at ff, ss, sf, fs)
+XMCY1 DY NC MCY1 VSS sky130_fd_pr__nfet_01v8 W=3.125 L=20 as=0.906 ad=0.906 ps=6.83 pd=6.83 $ copy diode, top unit (gate on NC, above its cascode), I/2
+XMCY2 MCY1 NC MCY2 VSS sky130_fd_pr__nfet_01v8 W=3.125 L=20 as=0.906 ad=0.906 ps=6.83 pd=6.83 $ copy diode, unit 2 of 4
+XMCY3 MCY2 NC MCY3 VSS sky130_fd_pr__nfet_01v8 W=3.125 L=20 as=0.906 ad=0.906 ps=6.83 pd=6.83 $ copy diode, unit 3 of 4
+XMCY4 MCY3 NC VY VSS sky130_fd_pr__nfet_01v8 W=3.125 L=20 as=0.906 ad=0.906 ps=6.83 pd=6.83 $ copy diode, unit 4 of 4: NC = VY + Vgs
+XMCX1 DX NC MCX1 VSS sky130_fd_pr__nfet_01v8 W=3.125 L=20 as=0.906 ad=0.906 ps=6.83 pd=6.83 $ copy follower, top unit, I/2
+XMCX2 MCX1 NC MCX2 VSS sky130_fd_pr__nfet_01v8 W=3.125 L=20 as=0.906 ad=0.906 ps=6.83 pd=6.83 $ copy follower, unit 2 of 4
+XMCX3 MCX2 NC MCX3 VSS sky130_fd_pr__nfet_01v8 W=3.125 L=20 as=0.906 ad=0.906 ps=6.83 pd=6.83 $ copy follower, unit 3 of 4
+XMCX4 MCX3 NC VX VSS sky130_fd_pr__nfet_01v8 W=3.125 L=20 as=0.906 ad=0.906 ps=6.83 pd=6.83 $ copy follower, unit 4 of 4: holds VX at VY
+* copy cascodes, nfet_01v8_lvt W 10 L 5, gates on NG: DX = DY = NG - Vgs(lvt). W/L 2 (W 16 L 16
+* before) lowers their Vgs, so the copy keeps about 0.22 V of Vds at the cold corners and MCX's Vds
+* no longer follows PG (without cascodes DIBL on MCX moved VX by 1.2 mV and IU by 10% over 1.62-1.98 V).
+* W 10 rather than 20 cuts XNCX's drain junction on PG (leakage, R6); W 5 L 2.5 left the copy 0.103 V
+XNCY NC NG DY VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=5 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ copy Y cascode
+XNCX PG NG DX VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=5 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ copy X cascode: drives PG, matched to XNCY
 
 * ---- pfet_01v8 mirror units: W 2 L 20 (bin W[1,3) L[8,20]), 40 um2: sigma(Vth) 0.9 mV; the copy's
 * offset is mostly the P3/P5 current ratio (nUT x dI/I), so area here buys copy accuracy (R7)

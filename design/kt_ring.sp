@@ -12,7 +12,7 @@
 * Ip is IU from an lvt nfet copy plus a regular nfet on the same lvt diode gate. Because the
 * nfet_01v8/nfet_01v8_lvt threshold gap falls with T, that regular copy grows about 0.65 %/K. It
 * lifts the slope by about 0.07 %/K at the cost of about 0.7 degC of curvature at 0 degC.
-* Load per stage: a 4x4 um MIM (about 32 fF), the next stage's gates and 2 fF of wire.
+* Load per stage: a 4.5 x 4.5 um MIM (about 40 fF) and the next stage's gates.
 *
 * Figures: kt_core as committed (rail diodes W 0.6, PG bypass about 2.4 pF, limited kick).
 * `signoff sim signoff/kavel_therm.toml trim --corner tt,ss,ff,sf,fs --samples 0`:
@@ -71,9 +71,10 @@ XIN1 N1 RO S1 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8
 * starve nfet: lvt 16/8 on the narrow diode's gate sinks In, about 1.4 uA at tt (about 70 IU).
 * The fast edge then adds little to the period; with 4/8 (14 IU) the slope drops 0.015 %/K
 XSN1 S1 IU_RING VSS VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=8 as=4.64 ad=4.64 ps=32.58 pd=32.58
-* stage load: a 4x4 um MIM (about 32 fF), linear. It puts f at about 260 kHz at tt, 30 degC, and
-* 200 to 380 kHz over corners, temperature and supply
-XCL1 N1 VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+* stage load: a 4.5 x 4.5 um MIM (about 40 fF), linear. It puts f at about 237 kHz at tt, 30 degC,
+* and 175 (ss, 0 degC) to 345 kHz (ff, 85 degC) nominal, so that the mismatch samples' +-30% stay
+* inside 100 to 500 kHz with the drawn wiring added (R14)
+XCL1 N1 VSS sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
 *
 * --- stage 2: input N1, output N2
 * starve pfet: as stage 1
@@ -85,7 +86,7 @@ XIN2 N2 N1 S2 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8
 * starve nfet: as stage 1
 XSN2 S2 IU_RING VSS VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=8 as=4.64 ad=4.64 ps=32.58 pd=32.58
 * stage load: as stage 1
-XCL2 N2 VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XCL2 N2 VSS sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
 *
 * --- stage 3: input N2, output RO
 * starve pfet: as stage 1
@@ -97,5 +98,5 @@ XIN3 RO N2 S3 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8
 * starve nfet: as stage 1
 XSN3 S3 IU_RING VSS VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=8 as=4.64 ad=4.64 ps=32.58 pd=32.58
 * stage load: as stage 1 (kt_lshift's input adds to it)
-XCL3 RO VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XCL3 RO VSS sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
 .ends kt_ring

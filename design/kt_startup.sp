@@ -1,7 +1,7 @@
 * kt_startup: stateless, level-sensitive, current-limited start-up for kt_ptat (R8)
 *
 * Sense (node S, a current comparator):
-*   MPC pulls S up with a pfet copy of the core current (gate PG, one mirror unit, I/2 ~ 9.5 nA
+*   MPC pulls S up with a pfet copy of the core current (gate PG, a small mirror unit, ~I/2
 *     at tt 0 degC; while kicking it also carries the kick's current, which P5 supplies);
 *   MS1-MS8 pull S down with an nfet copy on NG (~IU/7, ~2.8 nA): the quiescent current;
 *   MSK (1.5 units, gate T) pulls S down only while the kick runs, by 1.5 x the kick current.
@@ -27,7 +27,9 @@
 .subckt kt_startup VDDB VSS PG NG
 
 * ---- sense: the comparator on S
-XMPC S PG VDDB VDDB sky130_fd_pr__pfet_01v8 W=2 L=20 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ pfet copy: the kt_ptat mirror unit, I/2 when running
+XMPC S PG VDDB VDDB sky130_fd_pr__pfet_01v8 W=0.5 L=5 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ pfet copy at the mirror unit's W/L, 1/16 of its area: it sits in triode with S
+* held by CS to VSS, so its gate capacitance to S kept PG from following VDDB ripple; at W 2 L 20 that
+* stray raised every mirror output by 0.27% within 10 us of a 100 mVpp ripple (R13), about 0.02% now
 XMS1 S NG MS1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ nfet copy 1 of 8: W 0.5 (W 0.42 fails in the kit's ss section), L 160 in all: ~IU/7, the quiescent current
 XMS2 MS1 NG MS2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ nfet copy 2 of 8
 XMS3 MS2 NG MS3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ nfet copy 3 of 8

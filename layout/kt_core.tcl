@@ -1,0 +1,834 @@
+# kavel-therm analog core layout
+
+set gds_dir build/layout
+set kit sky130::sky130_fd_pr__
+
+# ---------------------------------------------------------------- drawing primitives
+
+proc coord {value} {
+    return [format %.3f $value]um
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [coord [expr {min($x1, $x2)}]] [coord [expr {min($y1, $y2)}]] \
+        [coord [expr {max($x1, $x2)}]] [coord [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# Draw a Manhattan path through the points, each segment extended by half the width.
+proc wire {layer width args} {
+    set half [expr {$width / 2.0}]
+    for {set i 0} {$i + 3 < [llength $args]} {incr i 2} {
+        lassign [lrange $args $i [expr {$i + 3}]] x1 y1 x2 y2
+        if {$x1 != $x2 && $y1 != $y2} {
+            error "wire on $layer from $x1 $y1 to $x2 $y2 is not straight"
+        }
+        rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+            [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+    }
+}
+
+proc square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Levels: 0 li, 1 metal1, 2 metal2, 3 metal3, 4 metal4.
+proc via {x y from to} {
+    set metal {li metal1 metal2 metal3 metal4}
+    set cut {mcon via1 via2 via3}
+    set cut_size {0.17 0.26 0.28 0.32}
+    set pad_below {0.17 0.32 0.37 0.38}
+    set pad_above {0.29 0.32 0.37 0.38}
+    # pads that meet no wire still need each layer's minimum area
+    set least {0.24 0.29 0.26 0.49 0.49}
+    for {set level $from} {$level < $to} {incr level} {
+        square [lindex $metal $level] $x $y [lindex $pad_below $level]
+        square [lindex $metal [expr {$level + 1}]] $x $y [lindex $pad_above $level]
+        square [lindex $cut $level] $x $y [lindex $cut_size $level]
+    }
+    for {set level [expr {$from + 1}]} {$level < $to} {incr level} {
+        square [lindex $metal $level] $x $y [lindex $least $level]
+    }
+}
+
+# ---------------------------------------------------------------- devices
+
+# Place a generated device with its origin at (x, y); stop when the drawn sizes differ.
+proc device {name type w l x y} {
+    global kit devices
+    box [coord $x] [coord $y] [coord $x] [coord $y]
+    if {[string match cap_* $type]} {
+        set asked [list w $w l $l]
+    } else {
+        set asked [list w $w l $l nf 1]
+    }
+    magic::gencell $kit$type $name {*}$asked
+    set def [instance list celldef $name]
+    if {$def eq ""} {
+        error "$name: the generator drew no cell for $type"
+    }
+    set drawn [cellname list property $def parameters]
+    foreach {key value} $asked {
+        if {![dict exists $drawn $key] || abs([dict get $drawn $key] - $value) > 1e-6} {
+            error "$name: asked $type $key $value, the generator drew [dict get $drawn $key]"
+        }
+    }
+    lassign [cellname list property $def FIXED_BBOX] fx fy
+    select cell $name
+    lassign [box values] bx by
+    move to [coord [expr {$bx + $fx}]] [coord [expr {$by + $fy}]]
+    select clear
+    dict set devices $name [dict create type $type w $w l $l x $x y $y]
+}
+
+# Terminal and ring positions of a placed MOS device.
+proc spot {name where} {
+    global devices
+    dict with devices $name {}
+    set pmos [string match pfet* $type]
+    set gate [expr {$w / 2.0 + ($pmos ? 0.32 : 0.275)}]
+    set ring_y [expr {$w / 2.0 + ($pmos ? 0.83 : 0.785)}]
+    set ring_x [expr {$l / 2.0 + 0.715}]
+    set side [expr {$l / 2.0 + 0.145}]
+    switch $where {
+        left   {return [list [expr {$x - $side}] $y]}
+        right  {return [list [expr {$x + $side}] $y]}
+        top    {return [list $x [expr {$y + $gate}]]}
+        bottom {return [list $x [expr {$y - $gate}]]}
+        ring_top    {return [list $x [expr {$y + $ring_y}]]}
+        ring_bottom {return [list $x [expr {$y - $ring_y}]]}
+        ring_left   {return [list [expr {$x - $ring_x}] $y]}
+        ring_right  {return [list [expr {$x + $ring_x}] $y]}
+        default {error "no spot $where on $name"}
+    }
+}
+
+# Areas of a placed MIM: capm, the metal3 bottom plate, the metal4 top plate and the metal4
+# strip on the bottom plate's contacts, each as x1 y1 x2 y2.
+proc plate {name what} {
+    global devices
+    dict with devices $name {}
+    set half_w [expr {$w / 2.0}]
+    set half_l [expr {$l / 2.0}]
+    switch $what {
+        capm   {set area [list [expr {-$half_w - 0.73}] -$half_l [expr {$half_w - 0.73}] $half_l]}
+        bottom {set area [list [expr {-$half_w - 0.93}] [expr {-$half_l - 0.2}] \
+                    [expr {$half_w + 0.93}] [expr {$half_l + 0.2}]]}
+        top    {set area [list [expr {-$half_w - 0.535}] [expr {-$half_l + 0.195}] \
+                    [expr {$half_w - 0.925}] [expr {$half_l - 0.195}]]}
+        strip  {set area [list [expr {$half_w + 0.43}] [expr {-$half_l - 0.14}] \
+                    [expr {$half_w + 0.91}] [expr {$half_l + 0.14}]]}
+        default {error "no plate $what on $name"}
+    }
+    lassign $area x1 y1 x2 y2
+    return [list [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]
+}
+
+proc spot_x {name where} {return [lindex [spot $name $where] 0]}
+proc spot_y {name where} {return [lindex [spot $name $where] 1]}
+
+# Tie a source or drain to the device's own tap ring (its body net).
+proc tie {name side} {
+    lassign [spot $name $side] x y
+    lassign [spot $name ring_$side] ring_x
+    set inner [expr {$ring_x < $x ? $x + 0.115 : $x - 0.115}]
+    rect metal1 [expr {$ring_x < $x ? $ring_x - 0.145 : $ring_x + 0.145}] [expr {$y - 0.145}] \
+        $inner [expr {$y + 0.145}]
+    via $ring_x $y 0 1
+}
+
+# A metal1 rail along the top or bottom row of the rings of the listed devices.
+proc rail {row args} {
+    set xs {}
+    foreach name $args {
+        lassign [spot $name ring_$row] x y
+        lappend xs [spot_x $name ring_left] [spot_x $name ring_right]
+        via $x $y 0 1
+    }
+    set xs [lsort -real $xs]
+    rect metal1 [lindex $xs 0] [expr {$y - 0.145}] [lindex $xs end] [expr {$y + 0.145}]
+    return $y
+}
+
+# Vias up from a terminal; a source or drain can move its via outwards on metal1.
+proc up {name where {to 2} {shift 0}} {
+    lassign [spot $name $where] x y
+    if {$shift != 0} {
+        set outer [expr {$where eq "left" ? $x - $shift : $x + $shift}]
+        rect metal1 $x [expr {$y - 0.16}] $outer [expr {$y + 0.16}]
+        set x $outer
+    }
+    via $x $y 1 $to
+    return [list $x $y]
+}
+
+# ---------------------------------------------------------------- rows
+
+# Place MOS devices left to right with their rings abutted; a number leaves a gap.
+proc place_row {x y args} {
+    foreach item $args {
+        if {[llength $item] == 1} {
+            set x [expr {$x + $item}]
+            continue
+        }
+        lassign $item name type w l
+        set half [expr {$l / 2.0 + 0.715}]
+        set ring_y [expr {$w / 2.0 + ([string match pfet* $type] ? 0.83 : 0.785)}]
+        device $name $type $w $l [expr {$x + $half}] [expr {$y + $ring_y}]
+        set x [expr {$x + 2.0 * $half}]
+    }
+    return $x
+}
+
+proc half_height {name} {
+    global devices
+    dict with devices $name {}
+    return [expr {$w / 2.0 + ([string match pfet* $type] ? 0.83 : 0.785)}]
+}
+
+proc gate_end {name side} {
+    global devices
+    dict with devices $name {}
+    set reach [expr {$l / 2.0 - 0.02}]
+    return [expr {$side eq "right" ? $x + $reach : $x - $reach}]
+}
+
+# Join the right terminal of one device to the left terminal of its neighbour.
+proc bar {left right} {
+    lassign [spot $left right] x1 y
+    lassign [spot $right left] x2
+    rect metal1 [expr {$x1 - 0.115}] [expr {$y - 0.145}] [expr {$x2 + 0.115}] [expr {$y + 0.145}]
+}
+
+# Join the gates of neighbours in a row, at the top or bottom contacts.
+proc gate_bar {left right {where top}} {
+    lassign [spot $left $where] - y
+    rect metal1 [gate_end $left right] [expr {$y - 0.115}] [gate_end $right left] [expr {$y + 0.115}]
+}
+
+proc gate_bars {where args} {
+    foreach left [lrange $args 0 end-1] right [lrange $args 1 end] {
+        gate_bar $left $right $where
+    }
+}
+
+# Join the top gate of a device to the bottom gate of the device above it.
+proc gate_link {lower upper x} {
+    wire metal1 0.23 $x [spot_y $lower top] $x [spot_y $upper bottom]
+}
+
+# Join a source or drain to the top gate of the same device.
+proc diode {name side} {
+    global devices
+    dict with devices $name {}
+    lassign [spot $name $side] sx sy
+    lassign [spot $name top] - gy
+    set inner [expr {$side eq "right" ? $x + $l / 2.0 - 0.3 : $x - $l / 2.0 + 0.3}]
+    set outer [expr {$side eq "right" ? $sx + 0.115 : $sx - 0.115}]
+    rect metal1 $inner [expr {$sy - 0.145}] $outer [expr {$gy + 0.115}]
+}
+
+# Join the same-side terminals of two devices stacked in a column, clear of their gates.
+proc jumper {lower upper side} {
+    global devices
+    set l [dict get $devices $lower l]
+    set x [dict get $devices $lower x]
+    if {$side eq "right"} {
+        set x1 [expr {$x + $l / 2.0 + 0.13}]
+    } else {
+        set x1 [expr {$x - $l / 2.0 - 0.41}]
+    }
+    rect metal1 $x1 [spot_y $lower $side] [expr {$x1 + 0.28}] [spot_y $upper $side]
+}
+
+# ---------------------------------------------------------------- labels
+
+proc label_on {text layer x y {port 0}} {
+    box [coord [expr {$x - 0.07}]] [coord [expr {$y - 0.07}]] \
+        [coord [expr {$x + 0.07}]] [coord [expr {$y + 0.07}]]
+    label $text FreeSans 0.3um 0 0 0 c $layer
+    if {$port} {
+        select area label
+        port make
+        select clear
+    }
+}
+
+proc pin {text layer x y} {
+    label_on $text $layer $x $y 1
+}
+
+# Points inside a block that the top cell wires to, in the block's own coordinates.
+proc mark {key x y} {
+    global marks
+    dict set marks $key [list $x $y]
+}
+
+proc new_cell {name} {
+    load $name
+    select top cell
+    units microns
+}
+
+# ---------------------------------------------------------------- kt_lshift
+
+# Columns from the left: the two inverters on VREG, the nwell gap, the latch halves, the
+# output inverter and the dummy on Y. The nfet rings share a bottom row (VSS), the pfet rings a
+# top row (VREG, then VDD).
+proc draw_lshift {} {
+    new_cell kt_lshift
+    set bottom 0.0
+    set top 5.6
+    set columns {
+        {XN1 0.42 1   XP1 pfet_01v8_lvt 0.42 4}
+        {XN2 0.42 0.5 XP2 pfet_01v8_lvt 0.42 0.5}
+        {XN3 1    0.5 XP3 pfet_01v8     0.42 4}
+        {XN4 1    0.5 XP4 pfet_01v8     0.42 4}
+        {XN5 0.42 0.5 XP5 pfet_01v8     0.84 0.5}
+        {XN6 0.42 0.5 XP6 pfet_01v8     0.84 0.5}
+    }
+    set x 0.0
+    set previous {}
+    foreach column $columns {
+        lassign $column nname nw nl pname ptype pw pl
+        if {$pname eq "XP3"} {
+            # separate the VREG and VDD n-wells
+            set x [expr {$x + 1.8}]
+        } elseif {$previous ne "" && $previous ne [lreplace [lreplace $column 3 3] 0 0]} {
+            # rings abut only between equal devices
+            set x [expr {$x + 0.5}]
+        }
+        set previous [lreplace [lreplace $column 3 3] 0 0]
+        set width [expr {max($nl, $pl) + 1.43}]
+        set center [expr {$x + $width / 2.0}]
+        device $nname nfet_01v8 $nw $nl $center [expr {$bottom + $nw / 2.0 + 0.785}]
+        device $pname $ptype $pw $pl $center [expr {$top - $pw / 2.0 - 0.83}]
+        set x [expr {$x + $width}]
+    }
+
+    # sources and bodies
+    foreach name {XN1 XN2 XN3 XN4 XN5 XN6 XP1 XP2 XP3 XP4 XP5 XP6} {
+        tie $name left
+    }
+    tie XN6 right
+    tie XP6 right
+    set vss [rail bottom XN1 XN2 XN3 XN4 XN5 XN6]
+    set vreg [rail top XP1 XP2]
+    set vdd [rail top XP3 XP4 XP5 XP6]
+
+    # inverter gates
+    foreach pair {{XN1 XP1} {XN2 XP2} {XN5 XP5} {XN6 XP6}} {
+        lassign $pair nname pname
+        lassign [spot $nname top] gx gy
+        wire metal1 0.23 $gx $gy $gx [spot_y $pname bottom]
+    }
+
+    # A: INV1 drains, INV2 gate, XN3 gate
+    set jog 3.0
+    lassign [up XN1 right] ax ay
+    lassign [up XP1 right] px py
+    lassign [spot XN2 top] gx
+    wire metal2 0.16 $ax $ay $ax $jog $gx $jog
+    wire metal2 0.16 $px $jog $px $py
+    via $gx $jog 1 2
+    lassign [up XN3 top 3] nx ny
+    via $ax $ny 2 3
+    wire metal3 0.4 $ax $ny $nx $ny
+
+    # AB: INV2 drains, XN4 gate
+    lassign [up XN2 right] bx by
+    lassign [up XP2 right] bx2 by2
+    lassign [up XN4 bottom 3] nx ny
+    wire metal2 0.16 $bx $ny $bx $by2
+    via $bx $ny 2 3
+    wire metal3 0.4 $bx $ny $nx $ny
+
+    # X and Y: latch drains, cross-coupled gates, output and dummy inputs
+    foreach {net nname pname other load track} {
+        X XN3 XP3 XP4 XP5 5.09
+        Y XN4 XP4 XP3 XP6 5.8
+    } {
+        lassign [up $nname right 2 0.25] dx dy
+        lassign [up $pname right] ux uy
+        wire metal2 0.16 $dx $dy $dx $jog $ux $jog $ux $track
+        via $ux $track 2 3
+        set xs [list $ux]
+        foreach gate [list $other $load] {
+            lassign [up $gate top] gx gy
+            wire metal2 0.16 $gx $gy $gx $track
+            via $gx $track 2 3
+            lappend xs $gx
+        }
+        set xs [lsort -real $xs]
+        wire metal3 0.4 [lindex $xs 0] $track [lindex $xs end] $track
+    }
+
+    # OSC
+    lassign [up XN5 right] ox oy
+    lassign [up XP5 right] ox2 oy2
+    wire metal2 0.16 $ox $oy $ox $oy2
+
+    # ports
+    pin VREG metal1 [spot_x XP1 ring_top] $vreg
+    pin VDD metal1 [spot_x XP4 ring_top] $vdd
+    pin VSS metal1 [spot_x XN1 ring_bottom] $vss
+    pin RO metal1 [spot_x XN1 top] $jog
+    pin OSC metal2 $ox [expr {($oy + $oy2) / 2.0}]
+    mark ls_vss [spot_x XN1 ring_left] $vss
+    mark ls_vdd [expr {[spot_x XP3 ring_left] + 1.94}] $vdd
+    mark ls_vreg [expr {[spot_x XP1 ring_right] + 0.25}] $vreg
+    mark ls_osc $ox [expr {($oy + $oy2) / 2.0}]
+    mark ls_ro [spot_x XN1 top] $jog
+}
+
+# ---------------------------------------------------------------- kt_rail
+
+# The diode pair along the bottom, the follower in its deep n-well above it with the VG filter
+# beside it, and the VREG decoupling on top.
+proc draw_rail {} {
+    global devices
+    new_cell kt_rail
+
+    # diode stack
+    device XD1 nfet_01v8 0.6 16 8.715 1.085
+    device XD2 nfet_01v8 0.6 16 26.145 1.085
+    foreach {name side} {XD1 left XD2 left} {
+        lassign [spot $name $side] sx sy
+        lassign [spot $name top] gx gy
+        rect metal1 [expr {$sx - 0.115}] $sy [expr {$gx - 7.88}] [expr {$gy + 0.115}]
+    }
+    lassign [spot XD1 right] mx my
+    rect metal1 [expr {$mx - 0.115}] [expr {$my - 0.145}] [expr {[spot_x XD2 left] + 0.115}] \
+        [expr {$my + 0.145}]
+    tie XD2 right
+
+    # follower in the isolated p-well
+    set well {0.4 3.0 12.43 15.17}
+    lassign $well wx1 wy1 wx2 wy2
+    set fx [expr {($wx1 + $wx2) / 2.0}]
+    set fy [expr {($wy1 + $wy2) / 2.0}]
+    box [coord $wx1] [coord $wy1] [coord $wx2] [coord $wy2]
+    # the kit's procedure reads the box in internal units
+    units internal
+    sky130::deep_nwell_draw
+    units microns
+    device XF nfet_01v8_lvt 8 8 $fx $fy
+    tie XF left
+
+    # drain to the n-well ring (VDD)
+    set ring_x [expr {$wx2 + 0.03}]
+    lassign [up XF right] dx dy
+    wire metal2 0.3 $dx $dy $ring_x $dy
+    via $ring_x $dy 0 2
+
+    # capacitors
+    device XCG cap_mim_m3_1 10 10 19.76 $fy
+    device XCR cap_mim_m3_1 30 30 16.43 31.07
+
+    # IU_RAIL: diode gate, follower gate, VG filter
+    set gate_x 4.0
+    set gate_y [spot_y XF top]
+    set diode_y [spot_y XD1 top]
+    via $gate_x $diode_y 1 2
+    via $gate_x $gate_y 1 2
+    wire metal2 0.3 $gate_x $diode_y $gate_x $gate_y 12.0 $gate_y
+    via 12.0 $gate_y 2 4
+    wire metal4 0.4 12.0 $gate_y [expr {[lindex [plate XCG top] 0] + 0.5}] $gate_y
+
+    # VREG: follower body and source, decoupling top plate
+    set vreg_x [expr {$fx + 3.0}]
+    lassign [spot XF ring_top] - vreg_y
+    via $vreg_x $vreg_y 0 4
+    wire metal4 0.4 $vreg_x $vreg_y $vreg_x [expr {[lindex [plate XCR top] 1] + 0.5}]
+
+    # VSS: both bottom plates to the diode rings
+    lassign [plate XCG bottom] - gy1 gx2
+    lassign [plate XCR bottom] - ry1 rx2
+    set drop_x [expr {$gx2 - 0.4}]
+    set riser_x [expr {$rx2 - 0.8}]
+    lassign [spot XD2 ring_top] - vss_y
+    wire metal3 0.4 $riser_x [expr {$ry1 + 0.5}] $riser_x [expr {$gy1 + 1.0}] $drop_x [expr {$gy1 + 1.0}]
+    wire metal3 0.4 $drop_x [expr {$gy1 + 1.0}] $drop_x $vss_y
+    via $drop_x $vss_y 0 3
+
+    # ports
+    pin VDD metal2 $ring_x $dy
+    pin VSS metal3 $drop_x [expr {$gy1 + 0.5}]
+    pin IU_RAIL metal2 $gate_x [expr {($diode_y + $gate_y) / 2.0}]
+    pin VREG metal4 $vreg_x [expr {$vreg_y + 1.0}]
+    mark rail_vss [spot_x XD1 ring_left] [dict get $devices XD1 y]
+    mark rail_vdd $ring_x $dy
+    mark rail_vreg - [spot_y XF ring_bottom]
+    mark rail_iu $gate_x [expr {($diode_y + $gate_y) / 2.0}]
+}
+
+# ---------------------------------------------------------------- kt_startup
+
+# Rows of L 20 devices, four to a row, rings abutted. From the bottom: the NG copies MS and
+# MG (serpentine, gates on NG), the inverter and hold devices, the release copies and kick
+# diodes (gates on T), then the limiter ML in five pfet rows (gates on EB), and the row with
+# the assist, the E inverter, the core-current copy MPC and the S capacitor.
+proc draw_startup {} {
+    global devices
+    new_cell kt_startup
+    set n {nfet_01v8 0.5 20}
+    set p {pfet_01v8 0.42 20}
+
+    # NG copies
+    set y 0.0
+    foreach names {{MS1 MS2 MS3 MS4} {MS8 MS7 MS6 MS5} {MG1 MG2 MG3 MG4} {MG8 MG7 MG6 MG5}} {
+        place_row 0.0 $y {*}[lmap name $names {list X$name {*}$n}]
+        foreach left [lrange $names 0 end-1] right [lrange $names 1 end] {
+            bar X$left X$right
+        }
+        gate_bars top {*}[lmap name $names {set name X$name}]
+        set y [expr {$y + 2.0 * [half_height XMS1]}]
+    }
+    jumper XMS4 XMS5 right
+    jumper XMG4 XMG5 right
+    gate_link XMS1 XMS8 5.0
+    gate_link XMS8 XMG1 5.0
+    gate_link XMG1 XMG8 5.0
+    tie XMS8 left
+    tie XMG8 left
+
+    # kick diode, hold, assist switch, E inverter pull-down
+    set y [expr {$y + 0.5}]
+    place_row 0.0 $y [list XMD5 {*}$n] {XMKD nfet_01v8 0.5 1} {XMAS nfet_01v8 0.5 4} \
+        {XMN2 nfet_01v8 0.5 4} {XMNI nfet_01v8 0.5 8}
+    bar XMD5 XMKD
+    diode XMD5 right
+    tie XMD5 left
+    tie XMKD right
+    tie XMAS left
+    tie XMN2 right
+    gate_bar XMAS XMN2
+    set y [expr {$y + 2.0 * [half_height XMS1] + 0.5}]
+
+    # release copies and kick
+    place_row 0.0 $y {*}[lmap name {MSKA MSKB1 MSKB2 MK} {list X$name {*}$n}]
+    set y [expr {$y + 2.0 * [half_height XMS1]}]
+    place_row 0.0 $y {*}[lmap name {MD1 MD2 MD3 MD4} {list X$name {*}$n}]
+    bar XMSKA XMSKB1
+    bar XMSKB1 XMSKB2
+    bar XMD1 XMD2
+    bar XMD3 XMD4
+    diode XMD1 right
+    diode XMD3 right
+    foreach {name side} {XMSKA left XMSKB2 right XMK left XMD1 left XMD2 right XMD3 left XMD4 right} {
+        tie $name $side
+    }
+    gate_bars top XMSKA XMSKB1 XMSKB2 XMK
+    gate_bars top XMD1 XMD2 XMD3 XMD4
+    gate_link XMD5 XMSKA 5.0
+    gate_link XMSKA XMD1 5.0
+    set nfet_top [expr {$y + 2.0 * [half_height XMS1]}]
+
+    # limiter, ML1 at the top row down to ML20
+    set y [expr {$nfet_top + 0.61}]
+    set limiter {{ML17 ML18 ML19 ML20} {ML16 ML15 ML14 ML13} {ML9 ML10 ML11 ML12}
+        {ML8 ML7 ML6 ML5} {ML1 ML2 ML3 ML4}}
+    set rows {}
+    foreach names $limiter {
+        place_row 0.0 $y {*}[lmap name $names {list X$name {*}$p}]
+        foreach left [lrange $names 0 end-1] right [lrange $names 1 end] {
+            bar X$left X$right
+        }
+        gate_bars top {*}[lmap name $names {set name X$name}]
+        lappend rows X[lindex $names 0]
+        set y [expr {$y + 2.0 * [half_height XML17]}]
+    }
+    foreach lower [lrange $rows 0 end-1] upper [lrange $rows 1 end] {
+        gate_link $lower $upper 5.0
+    }
+    jumper XML4 XML5 right
+    jumper XML9 XML8 left
+    jumper XML13 XML12 right
+    jumper XML17 XML16 left
+    tie XML1 left
+    set limiter_top $y
+
+    # assist, E inverter pull-up, EB inverter pull-up, core-current copy
+    set y [expr {$y + 0.5}]
+    place_row 0.0 $y [list XMA {*}$p] {XMPI pfet_01v8_lvt 0.42 4} {XMP2 pfet_01v8 0.42 4} 0.5 \
+        {XMPC pfet_01v8 0.5 5}
+    tie XMPI right
+    tie XMP2 left
+    tie XMPC left
+    set top_row $y
+
+    # S capacitor
+    set cap_left [expr {[spot_x XMPC ring_right] + 1.28}]
+    device XCS cap_mim_m3_1 10 10 [expr {$cap_left + 5.93}] [expr {$top_row + 5.2}]
+
+    # T: release and kick gates, diodes, limiter end, hold drain
+    lassign [spot XML20 right] tx ty
+    set riser [expr {$tx - 0.015}]
+    rect metal1 $riser [spot_y XMD4 top] [expr {$riser + 0.28}] $ty
+    rect metal1 [gate_end XMD4 right] [expr {[spot_y XMD4 top] - 0.115}] [expr {$riser + 0.28}] \
+        [expr {[spot_y XMD4 top] + 0.115}]
+    label_on T metal1 [spot_x XMD2 top] [spot_y XMD2 top]
+
+    # EB: limiter gates, inverter drains, hold gate
+    lassign [spot XMP2 right] ex ey
+    set drop [expr {$ex + 0.05}]
+    rect metal1 $drop [spot_y XML2 top] [expr {$drop + 0.28}] $ey
+    lassign [up XMN2 left] bx by
+    set limiter_gate [spot_y XML17 bottom]
+    via $bx $limiter_gate 1 2
+    wire metal2 0.16 $bx $by $bx $limiter_gate
+    lassign [up XMKD top] kx ky
+    via $kx $limiter_gate 1 2
+    wire metal2 0.16 $kx $ky $kx $limiter_gate
+
+    # E: inverter drains and the gates it drives
+    set e_track [expr {$limiter_top + 0.25}]
+    lassign [up XMNI left] e1x e1y
+    lassign [up XMPI left] e2x e2y
+    lassign [up XMP2 bottom] e3x e3y
+    wire metal2 0.16 $e1x $e1y $e1x $e_track $e2x $e_track $e2x $e2y
+    wire metal2 0.16 $e3x $e3y $e3x $e_track
+    set e4x [expr {[gate_end XMN2 right] - 1.0}]
+    set e4y [spot_y XMN2 top]
+    via $e4x $e4y 1 2
+    wire metal2 0.16 $e4x $e4y $e1x $e4y
+
+    # AX: assist drain to its switch
+    set ax_track [expr {$limiter_top - 0.3}]
+    lassign [up XMAS right] a1x a1y
+    lassign [up XMA right] a2x a2y
+    wire metal2 0.16 $a1x $a1y $a1x $ax_track $a2x $ax_track $a2x $a2y
+
+    # EN: E pull-down to the MG copies
+    set en_track [expr {[spot_y XMG8 ring_top] + 0.25}]
+    lassign [up XMNI right] n1x n1y
+    lassign [up XMG1 left] n2x n2y
+    wire metal2 0.16 $n1x $n1y $n1x $en_track
+    wire metal2 0.16 $n2x $n2y $n2x $en_track
+    via $n1x $en_track 2 3
+    via $n2x $en_track 2 3
+    wire metal3 0.4 $n1x $en_track $n2x $en_track
+
+    # S: sense node to the copies, both inverter gates, MPC and the capacitor
+    lassign [up XMS1 left 3] s1x s1y
+    set s_column [spot_x XMSKA ring_right]
+    set s_bar [spot_y XMSKA right]
+    set s_track [expr {[spot_y XMD5 ring_top] + 0.25}]
+    wire metal3 0.4 $s1x $s1y $s_column $s1y
+    via $s_column $s1y 2 3
+    via $s_column $s_bar 1 2
+    wire metal2 0.16 $s_column $s1y $s_column $s_bar
+    via $s_column $s_track 2 3
+    set s2x [expr {[gate_end XMNI right] - 1.0}]
+    lassign [spot XMNI top] - s2y
+    via $s2x $s2y 1 2
+    wire metal2 0.16 $s2x $s2y $s2x $s_track
+    via $s2x $s_track 2 3
+    lassign [up XMPC right] s3x s3y
+    via $s3x $s_track 2 3
+    lassign [up XMPI top 3] s4x s4y
+    wire metal2 0.16 $s3x $s_track $s3x [expr {max($s3y, $s4y)}]
+    wire metal3 0.4 $s_column $s_track [expr {max($s2x, $s3x)}] $s_track
+    set s_reach [expr {[lindex [plate XCS capm] 0] - 1.34 - 0.25}]
+    via $s3x $s4y 2 3
+    wire metal3 0.4 $s4x $s4y $s_reach $s4y
+    via $s_reach $s4y 3 4
+    wire metal4 0.3 $s_reach $s4y [expr {[lindex [plate XCS top] 0] + 0.6}] $s4y
+
+    # PG: kick drain, assist source, MPC gate
+    set pg_track [expr {[spot_y XML8 ring_top]}]
+    lassign [up XMK right] p1x p1y
+    lassign [up XMA left] p2x p2y
+    lassign [up XMPC bottom] p3x p3y
+    foreach {px py} [list $p1x $p1y $p2x $p2y $p3x $p3y] {
+        wire metal2 0.16 $px $py $px $pg_track
+        via $px $pg_track 2 3
+    }
+    wire metal3 0.4 $p2x $pg_track $p1x $pg_track
+
+    # NG: copy gates to the assist gate
+    set ng_x 2.0
+    lassign [spot XMG8 top] - ng1
+    lassign [spot XMA bottom] - ng2
+    via $ng_x $ng1 1 2
+    via $ng_x $ng2 1 2
+    wire metal2 0.16 $ng_x $ng1 $ng_x $ng2
+
+    # VSS: nfet ring groups and the capacitor's bottom plate
+    set vss_top [spot_y XMD1 ring_top]
+    rect metal1 -0.145 0.0 0.145 $vss_top
+    lassign [plate XCS bottom] - cy1 cx2
+    set drop_x [expr {$cx2 - 0.36}]
+    set drop_y [expr {$cy1 + 1.0}]
+    via $drop_x $drop_y 2 3
+    via $drop_x $vss_top 0 2
+    wire metal2 0.16 $drop_x $drop_y $drop_x $vss_top
+
+    # VDDB: limiter rings, the assist row and MPC
+    set vddb_bottom [spot_y XML17 ring_bottom]
+    set vddb_top [spot_y XMA ring_top]
+    rect metal1 -0.145 $vddb_bottom 0.145 $vddb_top
+    via 0.0 [dict get $devices XMA y] 0 1
+    lassign [spot XMP2 ring_right] lx ly
+    rect li [expr {$lx - 0.085}] [expr {$ly - 0.085}] [expr {[spot_x XMPC ring_left] + 0.085}] \
+        [expr {$ly + 0.085}]
+
+    # ports
+    pin VDDB metal1 0.0 [expr {($vddb_bottom + $vddb_top) / 2.0}]
+    pin VSS metal1 0.0 [expr {$vss_top / 2.0}]
+    pin PG metal3 [expr {($p1x + $p2x) / 2.0}] $pg_track
+    pin NG metal2 $ng_x [expr {($ng1 + $ng2) / 2.0}]
+    mark start_vss [spot_x XMG4 ring_right] [spot_y XMG4 ring_top]
+    mark start_vddb 0.0 [expr {($vddb_bottom + $vddb_top) / 2.0}]
+    mark start_pg [expr {($p1x + $p2x) / 2.0}] $pg_track
+    mark start_ng $ng_x [expr {($ng1 + $ng2) / 2.0}]
+    mark start_t [spot_x XMD2 top] [spot_y XMD2 top]
+}
+
+# ---------------------------------------------------------------- kt_core
+
+# Block origins and the slots kept for the blocks drawn by their own procedures. The PTAT
+# takes the left column above the start-up, with the PG bypass along the top edge, away from the
+# ring, PB, IU_RING and VG; the ring takes the right column under the level shifter. The
+# channel between the columns carries the VSS spine.
+set floorplan {
+    XSTART kt_startup 0.3  0.3
+    XPTAT  kt_ptat    0.3  39.0
+    XRAIL  kt_rail    92.0 79.5
+    XLS    kt_lshift  92.0 72.0
+    XRING  kt_ring    88.5 0.3
+}
+set slots {
+    kt_ptat {0.0 38.5 86.5 126.0}
+    kt_ring {88.5 0.0 135.0 70.0}
+}
+set spine_x 87.5
+
+proc place {instance cell x y} {
+    box [coord $x] [coord $y] [coord $x] [coord $y]
+    getcell $cell child 0 0 parent [coord $x] [coord $y]
+    identify $instance
+    select clear
+}
+
+proc at {instance key} {
+    global origin marks
+    lassign $origin($instance) x0 y0
+    lassign [dict get $marks $key] x y
+    return [list [expr {$x eq "-" ? "-" : $x0 + $x}] [expr {$y0 + $y}]]
+}
+
+proc draw_core {} {
+    global floorplan slots spine_x origin
+    new_cell kt_core
+    foreach {instance cell x y} $floorplan {
+        set origin($instance) [list $x $y]
+        if {[lsearch [cellname list allcells] $cell] >= 0} {
+            place $instance $cell $x $y
+        } else {
+            puts "kt_core: $cell is not drawn yet; its slot [dict get $slots $cell] stays empty"
+        }
+    }
+
+    # VSS spine: start-up rings, level shifter rail, rail diode rings
+    lassign [at XSTART start_vss] x1 y1
+    lassign [at XLS ls_vss] x2 y2
+    lassign [at XRAIL rail_vss] x3 y3
+    via $x1 $y1 0 3
+    wire metal3 0.4 $x1 $y1 $spine_x $y1
+    rect metal1 $spine_x [expr {$y2 - 0.145}] $x2 [expr {$y2 + 0.145}]
+    via $spine_x $y2 1 3
+    via $x3 $y3 0 1
+    rect metal1 $spine_x [expr {$y3 - 0.145}] $x3 [expr {$y3 + 0.145}]
+    via $spine_x $y3 1 3
+    wire metal3 0.4 $spine_x $y1 $spine_x $y3
+
+    # VDD: level shifter rail to the rail's n-well ring and follower drain
+    lassign [at XLS ls_vdd] vdd_x vdd_y
+    lassign [at XRAIL rail_vdd] - ring_y
+    via $vdd_x $vdd_y 1 2
+    wire metal2 0.3 $vdd_x $vdd_y $vdd_x $ring_y
+
+    # VREG: level shifter rail to the follower's p-well ring
+    lassign [at XLS ls_vreg] vreg_x vreg_y
+    lassign [at XRAIL rail_vreg] - well_y
+    via $vreg_x $vreg_y 1 2
+    via $vreg_x $well_y 0 2
+    wire metal2 0.3 $vreg_x $vreg_y $vreg_x $well_y
+
+    # ports and probed nets
+    pin VDDB metal1 {*}[at XSTART start_vddb]
+    pin VDD metal2 $vdd_x [expr {$vdd_y + 2.0}]
+    pin VSS metal3 $spine_x [expr {($y1 + $y2) / 2.0}]
+    pin OSC metal2 {*}[at XLS ls_osc]
+    pin VREG metal2 $vreg_x [expr {$vreg_y + 2.0}]
+    label_on RO metal1 {*}[at XLS ls_ro]
+    label_on PG metal3 {*}[at XSTART start_pg]
+    label_on NG metal2 {*}[at XSTART start_ng]
+    label_on IU_RAIL metal2 {*}[at XRAIL rail_iu]
+    label_on xstart_t metal1 {*}[at XSTART start_t]
+}
+
+# ---------------------------------------------------------------- main
+
+proc drc_count {cell} {
+    load $cell
+    select top cell
+    drc check
+    drc catchup
+    set count [drc list count total]
+    puts "magic_drc_$cell = $count"
+    foreach {why boxes} [drc listall why] {
+        foreach area [lrange $boxes 0 2] {
+            puts "  $why at [lmap value $area {format %.3f $value}] um"
+        }
+    }
+    return $count
+}
+
+proc main {} {
+    global gds_dir
+    file mkdir $gds_dir
+    drc off
+
+    # blocks, then the core
+    set cells {}
+    foreach {cell procedure} {
+        kt_lshift draw_lshift
+        kt_rail draw_rail
+        kt_startup draw_startup
+        kt_ptat draw_ptat
+        kt_ring draw_ring
+    } {
+        if {[info procs $procedure] ne ""} {
+            $procedure
+            lappend cells $cell
+        }
+    }
+    draw_core
+    lappend cells kt_core
+
+    # one GDS a cell
+    foreach cell $cells {
+        load $cell
+        select top cell
+        gds write $gds_dir/$cell.gds
+        puts "wrote $gds_dir/$cell.gds"
+    }
+
+    # Magic's own count, as a progress report
+    drc on
+    drc style drc(full)
+    foreach cell $cells {
+        drc_count $cell
+    }
+}
+
+set devices {}
+set marks {}
+if {[catch {main} message]} {
+    puts stderr "kt_core.tcl: $message"
+    exit 1
+}
+exit 0

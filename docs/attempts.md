@@ -111,3 +111,51 @@ Kept: 2. With the current-limited kick in kt_startup as well (the design as comm
 command gives 0.4022 degC at ss (core current +0.10%) and, with `--corner tt`, 0.4097 degC
 (core current -0.025%, VREG +0.17 mV). At tt the frequency moves 0.18% while the core current
 hardly moves, so what is left there comes by another path than the PTAT loop; it is not found yet.
+
+## The ring's bias chain sized for matching (R14; rows f85_ff_samples, f0_ss_samples)
+
+The review put the frequency and slope spread over the samples on the ring's bias mirrors
+(pfet_01v8_lvt W 1 L 8 diode and starve copies, nfet_01v8_lvt W 0.42 L 8 diode and copy). Each
+attempt kept the W/L and grew the area 16 times with series units of L 16, each its own instance.
+Runs: `signoff sim CONFIG trim --corner tt --samples 0` on a scratch configuration that lists the
+variant block files (outside the repository; the block files were not kept), with the copy stack
+of R15 in kt_ptat. Before: f30 277.6 kHz, s 0.3988 %/K, error -0.10 to +0.12 degC (tt, nominal,
+no wire loads).
+
+| # | change | f30 (kHz) | s (%/K) | error, nominal (degC) | note |
+|---|---|---|---|---|---|
+| 1 | diode and copies W 1.68 L 32 (lvt), XMR W 2 L 32, XMPD and starve copies W 4 L 32 | 335.9 | 0.2312 | -16.8 to +1.4 | the starve pfet's drain node P and the channel of a 32 um device share their charge with the stage output when the input pfet closes: a fixed jump on each slow edge |
+| 2 | as 1, starve pfet moved below the input pfet (switch on VREG, source on the output) | 193.7 | 0.3834 | -1.9 to +5.6 | the L 32 starve pfet now turns off each cycle, and its channel (transit about 2 us) must fill again: a delay that grows with T |
+| 3a | static devices as 1, starve copies left at W 1 L 8 | 353.2 | 0.3835 | -0.08 to +0.56 | the L 8 copies against an L 32 diode change the ratio: Ip up 27% |
+| 3b | as 2, XMPD W 16 L 32, starve copies W 4 L 8 | 259.4 | 0.4035 | -0.04 to +1.29 | the best nominal case |
+| 3c | static devices as 1, XMPD W 8 L 32, starve copies W 2 L 8 (switch on the output side) | 344.3 | 0.3664 | -0.24 to +0.41 | |
+
+Attempt 3b over 8 mismatch samples at tt (`--samples 8`): f30 203.0 to 329.1 kHz (sigma of
+ln f 0.138), s 0.337 to 0.486 %/K, error -0.58 to +3.64 degC. The first cut's 30 samples spread
+f30 208 to 339 kHz and s 0.32 to 0.49 %/K, so the spread did not move. The core current I(VDDB)
+at 30 degC spreads with sigma of ln I 0.160 over the same 8 samples: f follows the PTAT current,
+and the ring's bias chain does not set the spread. The largest term there is the pfet mirror:
+two W 2 L 20 units differ by about 3.5% (sigma), which the copy turns into nUT x 3.5% = 1.3 mV of
+VX - VY, and IU moves about 9%/mV with it. The ring keeps its W 1 L 8 and W 0.42 L 8 bias devices.
+Its stage loads grew from 4 x 4 to 4.5 x 4.5 um, which lowers f by about 20% so that the sample
+spread sits inside 100 to 500 kHz at ss, 0 degC and ff, 85 degC with room for the drawn wiring.
+
+## Off-state leakage at ff, 85 degC (R6; row leakage, max 0.08% of IU)
+
+Run: `signoff sim signoff/kavel_therm_dc.toml leakage --corner ff` (benches/leakage.sp: the
+core with RO at VSS and N1 at 0.2 V; every junction, GIDL and off-channel current on PG, VX, VY,
+P1 and N1, as magnitudes, over IU). The copy stack of R15 is in place in every attempt.
+
+| # | change | PG (pA) | VX | VY | P1 | N1 | total (% of IU) |
+|---|---|---|---|---|---|---|---|
+| 1 | copy cascodes XNCX, XNCY W 20 L 10 | 13.87 | 3.48 | 16.13 | 1.34 | 14.35 | 0.2209 |
+| 2 | cascodes W 10 L 5 | 9.61 | 3.48 | 16.13 | 1.34 | 14.35 | 0.2018 |
+| 3 | cascodes W 5 L 2.5 | 7.49 | 3.48 | 16.13 | 1.34 | 14.35 | 0.1922 |
+
+Attempt 3 leaves the copy 0.103 V beyond its knee at ff (row headroom, 0.1 V), so the design
+keeps attempt 2 (0.113 V). What is left is not in the cascodes. VY carries the sources of pair B's
+four W 8 L 8 units and M4's drain (16.1 pA, 0.072% alone), whose area R7's matching needs, and
+N1 the off input nfet of the first ring stage (11.6 pA of channel at Vgs = 0 plus its junction).
+The 0.08% budget of R6 counted only the off devices' channel current; with every junction on
+those nodes summed as a magnitude it is out of reach without a new pair B and input stage. The
+trim error at ff, which this leakage feeds, is held by the binding row trim_error.
