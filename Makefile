@@ -21,6 +21,12 @@ ripple:
 test: rtl-test cosim
 	signoff run $(CONFIG)
 
+# The tests of benches/kt_read.py on synthetic waveforms; make test runs them after rtl-test.
+.PHONY: read-test
+test: read-test
+read-test:
+	python3 tests/test_kt_read.py
+
 signoff: cosim
 	signoff run $(CONFIG)
 

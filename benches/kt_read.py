@@ -115,17 +115,18 @@ def slope_per_k(f30, f70):
     return s
 
 
-CHANGE_AFTER = 4           # windows read after the step or the ripple's onset
+RIPPLE_AFTER = 4           # windows read after the ripple's onset
+STEP_AFTER = 6             # windows read after the supply step: the PTAT loop settles in about 1 ms
 SETTLED_TOL = 1e-4         # a settled window agrees with the next within 0.01%
 
 
-def settled_window(t, osc, start):
-    """The first window after start whose next window agrees within 0.01%: (a, b, f)."""
-    spans = [(start + k * WINDOW, start + (k + 1) * WINDOW) for k in range(CHANGE_AFTER)]
+def settled_window(t, osc, start, count):
+    """The first of count windows after start whose next window agrees within 0.01%: (a, b, f)."""
+    spans = [(start + k * WINDOW, start + (k + 1) * WINDOW) for k in range(count)]
     if t[-1] < spans[-1][1] - 1e-9:
         raise NoReading(f"the run ends at {t[-1] * 1e6:.1f} us, before its last window")
     fs = [freq(t, osc, a, b, f"window {k + 1} after the change") for k, (a, b) in enumerate(spans)]
-    for k in range(1, CHANGE_AFTER - 1):
+    for k in range(1, count - 1):
         if abs(fs[k + 1] / fs[k] - 1) <= SETTLED_TOL:
             return spans[k][0], spans[k][1], fs[k]
     raise NoReading("no window after the change agrees with the next within 0.01%: not settled")
@@ -142,12 +143,12 @@ def worst_abs(values):
     return worst
 
 
-def shift_bench(prefix, start, larger_of_both):
+def shift_bench(prefix, start, count, larger_of_both):
     """supply and ripple: the shift of the reading between two windows, in degC.
 
     Windows 1 and 2 are the two clean (or 1.62 V) windows back to back after settling; they
     must agree within 0.01%. After the change (the step's end, or the ripple's onset) the run
-    reads four more windows: the first opens with the change, and the settled one is the first
+    reads four (ripple) or six (supply) more windows: the first opens with the change, and the settled one is the first
     that agrees with the next within 0.01%. The ripple row holds the larger shift of the two;
     the supply row holds the settled one and prints the first as information.
     """
@@ -162,7 +163,7 @@ def shift_bench(prefix, start, larger_of_both):
         raise NoReading(f"the two first windows differ by {abs(f2 / f1 - 1) * 100:.4f}%: not settled")
     i2 = core_current(d, w2, w2 + WINDOW, "window 2")
     fa = freq(t, osc, start, start + WINDOW, "first window after the change")
-    a3, b3, f3 = settled_window(t, osc, start)
+    a3, b3, f3 = settled_window(t, osc, start, count)
     i3 = core_current(d, a3, b3, "settled window")
     v2 = mean(t, d["v(vreg)"], w2, w2 + WINDOW)
     v3 = mean(t, d["v(vreg)"], a3, b3)
@@ -410,8 +411,8 @@ def reading(fx, f30, f70):
 
     Linear in N, not in the period 1/N: the ring's comparator period is near linear in T and
     IU bends the other way, so the two curvatures partly cancel in N; in 1/N the error at 0 degC
-    is -7 to -11 degC at the five corners (docs/attempts.md, ring attempt 13). Linear in N alone
-    leaves up to +2.87 degC over the mismatch samples (docs/attempts.md, trim_error)."""
+    is -7 to -11 degC at the five corners (doc/attempts.md, ring attempt 13). Linear in N alone
+    leaves up to +2.87 degC over the mismatch samples (doc/attempts.md, trim_error)."""
     x = (fx - f30) / (f70 - f30)
     return 30 + 40 * x + CURVE_K * x * (1 - x)
 
@@ -564,8 +565,8 @@ LEAK_OFF = ("xdut.xstart.xmk", "xdut.xstart.xma", "xdut.xring.xin1")
 
 BENCHES = {"oppoint": oppoint, "typ": typ, "osc": osc, "trim": trim, "power": power, "startup": startup, "brownout": brownout,
            "lshift": lshift, "leakage": leakage,
-           "supply": lambda: shift_bench("step", STEP_END, False),
-           "ripple": lambda: shift_bench("ripple", RIPPLE_ON, True)}
+           "supply": lambda: shift_bench("step", STEP_END, STEP_AFTER, False),
+           "ripple": lambda: shift_bench("ripple", RIPPLE_ON, RIPPLE_AFTER, True)}
 
 if __name__ == "__main__":
     os.chdir(os.environ.get("SIGNOFF_DIR", "."))

@@ -86,7 +86,7 @@ XC4a IU_RING PG  PXR VDDB sky130_fd_pr__pfet_01v8_lvt W=2.8 L=4 as=0.812 ad=0.81
 XC4b IU_RING PG  PXR VDDB sky130_fd_pr__pfet_01v8_lvt W=2.8 L=4 as=0.812 ad=0.812 ps=6.18 pd=6.18 $ IU_RING cascode 2 of 2
 
 * ---- bypass (R5): MIM, about 2 fF/um2; the pfet gates (8 x 40 um2) add their own capacitance to VDDB
-XCPGA PG VDDB sky130_fd_pr__cap_mim_m3_1 W=25 L=24.5 $ PG to VDDB, unit 1 of 2: the generator draws at most 30 um a side (R18), so the ~2.4 pF bypass is two 612.5 um2 units; 0.8 pF let the ripple shift reach 0.53 degC at ss (docs/attempts.md, ripple_shift)
+XCPGA PG VDDB sky130_fd_pr__cap_mim_m3_1 W=25 L=24.5 $ PG to VDDB, unit 1 of 2: the generator draws at most 30 um a side (R18), so the ~2.4 pF bypass is two 612.5 um2 units; 0.8 pF let the ripple shift reach 0.53 degC at ss (doc/attempts.md, ripple_shift)
 XCPGB PG VDDB sky130_fd_pr__cap_mim_m3_1 W=25 L=24.5 $ PG to VDDB, unit 2 of 2
 XCNG NG  VSS  sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ NG to VSS, ~0.2 pF
 

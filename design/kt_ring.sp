@@ -25,7 +25,7 @@
 *   Error after the 30/70 degC trim, with benches/kt_read.py reading() (linear in f, the count,
 *   plus its fixed curvature term): -1.11 (sf, 0 degC) to +0.32 degC (ff). Linear in f alone it
 *   was up to +2.16 degC (tt, 0 degC); linear in period -11.2 (sf) to -7.2 (ff) degC at 0 degC
-*   (earlier runs, with the rail's W 0.42 diodes: docs/attempts.md, ring attempt 13).
+*   (earlier runs, with the rail's W 0.42 diodes: doc/attempts.md, ring attempt 13).
 *   IU's concavity and s = 0.4 %/K make the two forms differ by about 2 s^2 (T-30)(70-T).
 * `signoff sim signoff/kavel_therm.toml supply --corner tt`: shift 0.628 / 0.739 degC at 0 / 85
 *   degC. It is nearly all IU: the core current moves 0.42 / 0.34% (read 200 us after the step,

@@ -5,13 +5,13 @@ set kit sky130::sky130_fd_pr__
 
 # ---------------------------------------------------------------- drawing primitives
 
-proc coord {value} {
+proc microns {value} {
     return [format %.3f $value]um
 }
 
 proc rect {layer x1 y1 x2 y2} {
-    box [coord [expr {min($x1, $x2)}]] [coord [expr {min($y1, $y2)}]] \
-        [coord [expr {max($x1, $x2)}]] [coord [expr {max($y1, $y2)}]]
+    box values [microns [expr {min($x1, $x2)}]] [microns [expr {min($y1, $y2)}]] \
+        [microns [expr {max($x1, $x2)}]] [microns [expr {max($y1, $y2)}]]
     paint $layer
 }
 
@@ -57,7 +57,7 @@ proc via {x y from to} {
 # Place a generated device with its origin at (x, y); stop when the drawn sizes differ.
 proc device {name type w l x y} {
     global kit devices
-    box [coord $x] [coord $y] [coord $x] [coord $y]
+    box values [microns $x] [microns $y] [microns $x] [microns $y]
     if {[string match cap_* $type]} {
         set asked [list w $w l $l]
     } else {
@@ -77,7 +77,7 @@ proc device {name type w l x y} {
     lassign [cellname list property $def FIXED_BBOX] fx fy
     select cell $name
     lassign [box values] bx by
-    move to [coord [expr {$bx + $fx}]] [coord [expr {$by + $fy}]]
+    move to [microns [expr {$bx + $fx}]] [microns [expr {$by + $fy}]]
     select clear
     dict set devices $name [dict create type $type w $w l $l x $x y $y]
 }
@@ -245,8 +245,8 @@ proc jumper {lower upper side} {
 # ---------------------------------------------------------------- labels
 
 proc label_on {text layer x y {port 0}} {
-    box [coord [expr {$x - 0.07}]] [coord [expr {$y - 0.07}]] \
-        [coord [expr {$x + 0.07}]] [coord [expr {$y + 0.07}]]
+    box values [microns [expr {$x - 0.07}]] [microns [expr {$y - 0.07}]] \
+        [microns [expr {$x + 0.07}]] [microns [expr {$y + 0.07}]]
     label $text FreeSans 0.3um 0 0 0 c $layer
     if {$port} {
         select area label
@@ -266,6 +266,8 @@ proc mark {key x y} {
 }
 
 proc new_cell {name} {
+    global devices
+    set devices {}
     load $name
     select top cell
     units microns
@@ -291,19 +293,20 @@ proc draw_lshift {} {
     set x 0.0
     set previous {}
     foreach column $columns {
-        lassign $column nname nw nl pname ptype pw pl
-        if {$pname eq "XP3"} {
+        lassign $column nfet nfet_w nfet_l pfet pfet_type pfet_w pfet_l
+        set sizes [list $nfet_w $nfet_l $pfet_type $pfet_w $pfet_l]
+        if {$pfet eq "XP3"} {
             # separate the VREG and VDD n-wells
             set x [expr {$x + 1.8}]
-        } elseif {$previous ne "" && $previous ne [lreplace [lreplace $column 3 3] 0 0]} {
+        } elseif {$previous ne "" && $previous ne $sizes} {
             # rings abut only between equal devices
             set x [expr {$x + 0.5}]
         }
-        set previous [lreplace [lreplace $column 3 3] 0 0]
-        set width [expr {max($nl, $pl) + 1.43}]
+        set previous $sizes
+        set width [expr {max($nfet_l, $pfet_l) + 1.43}]
         set center [expr {$x + $width / 2.0}]
-        device $nname nfet_01v8 $nw $nl $center [expr {$bottom + $nw / 2.0 + 0.785}]
-        device $pname $ptype $pw $pl $center [expr {$top - $pw / 2.0 - 0.83}]
+        device $nfet nfet_01v8 $nfet_w $nfet_l $center [expr {$bottom + $nfet_w / 2.0 + 0.785}]
+        device $pfet $pfet_type $pfet_w $pfet_l $center [expr {$top - $pfet_w / 2.0 - 0.83}]
         set x [expr {$x + $width}]
     }
 
@@ -318,14 +321,13 @@ proc draw_lshift {} {
     set vdd [rail top XP3 XP4 XP5 XP6]
 
     # inverter gates
-    foreach pair {{XN1 XP1} {XN2 XP2} {XN5 XP5} {XN6 XP6}} {
-        lassign $pair nname pname
-        lassign [spot $nname top] gx gy
-        wire metal1 0.23 $gx $gy $gx [spot_y $pname bottom]
+    foreach {nfet pfet} {XN1 XP1 XN2 XP2 XN5 XP5 XN6 XP6} {
+        lassign [spot $nfet top] gx gy
+        wire metal1 0.23 $gx $gy $gx [spot_y $pfet bottom]
     }
 
     # A: INV1 drains, INV2 gate, XN3 gate
-    set jog 3.0
+    set jog [expr {($bottom + $top) / 2.0 + 0.2}]
     lassign [up XN1 right] ax ay
     lassign [up XP1 right] px py
     lassign [spot XN2 top] gx
@@ -345,12 +347,12 @@ proc draw_lshift {} {
     wire metal3 0.4 $bx $ny $nx $ny
 
     # X and Y: latch drains, cross-coupled gates, output and dummy inputs
-    foreach {net nname pname other load track} {
-        X XN3 XP3 XP4 XP5 5.09
-        Y XN4 XP4 XP3 XP6 5.8
-    } {
-        lassign [up $nname right 2 0.25] dx dy
-        lassign [up $pname right] ux uy
+    set gate_row [spot_y XP3 top]
+    foreach {nfet pfet other load track} [list \
+        XN3 XP3 XP4 XP5 $gate_row \
+        XN4 XP4 XP3 XP6 [expr {$top + 0.2}]] {
+        lassign [up $nfet right 2 0.25] dx dy
+        lassign [up $pfet right] ux uy
         wire metal2 0.16 $dx $dy $dx $jog $ux $jog $ux $track
         via $ux $track 2 3
         set xs [list $ux]
@@ -391,24 +393,18 @@ proc draw_rail {} {
     new_cell kt_rail
 
     # diode stack
-    device XD1 nfet_01v8 0.6 16 8.715 1.085
-    device XD2 nfet_01v8 0.6 16 26.145 1.085
-    foreach {name side} {XD1 left XD2 left} {
-        lassign [spot $name $side] sx sy
-        lassign [spot $name top] gx gy
-        rect metal1 [expr {$sx - 0.115}] $sy [expr {$gx - 7.88}] [expr {$gy + 0.115}]
-    }
-    lassign [spot XD1 right] mx my
-    rect metal1 [expr {$mx - 0.115}] [expr {$my - 0.145}] [expr {[spot_x XD2 left] + 0.115}] \
-        [expr {$my + 0.145}]
+    place_row 0.0 0.0 {XD1 nfet_01v8 0.6 16} {XD2 nfet_01v8 0.6 16}
+    diode XD1 left
+    diode XD2 left
+    bar XD1 XD2
     tie XD2 right
 
-    # follower in the isolated p-well
-    set well {0.4 3.0 12.43 15.17}
-    lassign $well wx1 wy1 wx2 wy2
+    # Follower in the isolated p-well. The deep n-well reaches 1.3 um past the follower's ring,
+    # so the n-well band along its edge (1.03 um inside) clears the ring's p+ tap.
+    lassign [list 0.4 3.0 [expr {0.4 + 9.43 + 2.6}] [expr {3.0 + 9.57 + 2.6}]] wx1 wy1 wx2 wy2
     set fx [expr {($wx1 + $wx2) / 2.0}]
     set fy [expr {($wy1 + $wy2) / 2.0}]
-    box [coord $wx1] [coord $wy1] [coord $wx2] [coord $wy2]
+    box values [microns $wx1] [microns $wy1] [microns $wx2] [microns $wy2]
     # the kit's procedure reads the box in internal units
     units internal
     sky130::deep_nwell_draw
@@ -422,19 +418,20 @@ proc draw_rail {} {
     wire metal2 0.3 $dx $dy $ring_x $dy
     via $ring_x $dy 0 2
 
-    # capacitors
-    device XCG cap_mim_m3_1 10 10 19.76 $fy
-    device XCR cap_mim_m3_1 30 30 16.43 31.07
+    # capacitors, clear of the n-well band
+    device XCG cap_mim_m3_1 10 10 [expr {$wx2 + 1.4 + 5.93}] $fy
+    device XCR cap_mim_m3_1 30 30 [expr {0.5 + 15.93}] [expr {$wy2 + 0.9 + 15.0}]
 
     # IU_RAIL: diode gate, follower gate, VG filter
-    set gate_x 4.0
+    set gate_x [expr {$fx - 2.415}]
     set gate_y [spot_y XF top]
     set diode_y [spot_y XD1 top]
+    set stack_x [expr {$wx2 - 0.43}]
     via $gate_x $diode_y 1 2
     via $gate_x $gate_y 1 2
-    wire metal2 0.3 $gate_x $diode_y $gate_x $gate_y 12.0 $gate_y
-    via 12.0 $gate_y 2 4
-    wire metal4 0.4 12.0 $gate_y [expr {[lindex [plate XCG top] 0] + 0.5}] $gate_y
+    wire metal2 0.3 $gate_x $diode_y $gate_x $gate_y $stack_x $gate_y
+    via $stack_x $gate_y 2 4
+    wire metal4 0.4 $stack_x $gate_y [expr {[lindex [plate XCG top] 0] + 0.5}] $gate_y
 
     # VREG: follower body and source, decoupling top plate
     set vreg_x [expr {$fx + 3.0}]
@@ -493,7 +490,7 @@ proc draw_startup {} {
     tie XMS8 left
     tie XMG8 left
 
-    # kick diode, hold, assist switch, E inverter pull-down
+    # kick diode, hold, assist switch, both inverter pull-downs
     set y [expr {$y + 0.5}]
     place_row 0.0 $y [list XMD5 {*}$n] {XMKD nfet_01v8 0.5 1} {XMAS nfet_01v8 0.5 4} \
         {XMN2 nfet_01v8 0.5 4} {XMNI nfet_01v8 0.5 8}
@@ -525,7 +522,7 @@ proc draw_startup {} {
     gate_link XMSKA XMD1 5.0
     set nfet_top [expr {$y + 2.0 * [half_height XMS1]}]
 
-    # limiter, ML1 at the top row down to ML20
+    # limiter, ML1 at the top row down to ML20, its n-well clear of the nfet taps
     set y [expr {$nfet_top + 0.61}]
     set limiter {{ML17 ML18 ML19 ML20} {ML16 ML15 ML14 ML13} {ML9 ML10 ML11 ML12}
         {ML8 ML7 ML6 ML5} {ML1 ML2 ML3 ML4}}
@@ -559,8 +556,7 @@ proc draw_startup {} {
     set top_row $y
 
     # S capacitor
-    set cap_left [expr {[spot_x XMPC ring_right] + 1.28}]
-    device XCS cap_mim_m3_1 10 10 [expr {$cap_left + 5.93}] [expr {$top_row + 5.2}]
+    device XCS cap_mim_m3_1 10 10 [expr {[spot_x XML4 ring_right] - 5.93}] [expr {$top_row + 5.2}]
 
     # T: release and kick gates, diodes, limiter end, hold drain
     lassign [spot XML20 right] tx ty
@@ -658,8 +654,8 @@ proc draw_startup {} {
     # VSS: nfet ring groups and the capacitor's bottom plate
     set vss_top [spot_y XMD1 ring_top]
     rect metal1 -0.145 0.0 0.145 $vss_top
-    lassign [plate XCS bottom] - cy1 cx2
-    set drop_x [expr {$cx2 - 0.36}]
+    lassign [plate XCS bottom] - cy1
+    set drop_x [expr {[lindex [plate XCS capm] 2] + 0.44}]
     set drop_y [expr {$cy1 + 1.0}]
     via $drop_x $drop_y 2 3
     via $drop_x $vss_top 0 2
@@ -691,7 +687,8 @@ proc draw_startup {} {
 # Block origins and the slots kept for the blocks drawn by their own procedures. The PTAT
 # takes the left column above the start-up, with the PG bypass along the top edge, away from the
 # ring, PB, IU_RING and VG; the ring takes the right column under the level shifter. The
-# channel between the columns carries the VSS spine.
+# channel between the columns carries the VSS spine. Every other n-well must stay 4.5 um from
+# the rail's deep n-well (x 92.4 to 104.4, y 82.5 to 94.7 here).
 set floorplan {
     XSTART kt_startup 0.3  0.3
     XPTAT  kt_ptat    0.3  39.0
@@ -706,8 +703,8 @@ set slots {
 set spine_x 87.5
 
 proc place {instance cell x y} {
-    box [coord $x] [coord $y] [coord $x] [coord $y]
-    getcell $cell child 0 0 parent [coord $x] [coord $y]
+    box values [microns $x] [microns $y] [microns $x] [microns $y]
+    getcell $cell child 0 0 parent [microns $x] [microns $y]
     identify $instance
     select clear
 }
@@ -763,6 +760,8 @@ proc draw_core {} {
     pin VSS metal3 $spine_x [expr {($y1 + $y2) / 2.0}]
     pin OSC metal2 {*}[at XLS ls_osc]
     pin VREG metal2 $vreg_x [expr {$vreg_y + 2.0}]
+    # An inner net of a block takes its flat name (xstart/t as xstart_t): a label with a slash
+    # is dropped by the extraction.
     label_on RO metal1 {*}[at XLS ls_ro]
     label_on PG metal3 {*}[at XSTART start_pg]
     label_on NG metal2 {*}[at XSTART start_ng]
@@ -790,6 +789,8 @@ proc drc_count {cell} {
 proc main {} {
     global gds_dir
     file mkdir $gds_dir
+    # a failed run must leave no GDS behind for extraction to pick up
+    file delete {*}[glob -nocomplain $gds_dir/kt_*.gds]
     drc off
 
     # blocks, then the core

@@ -1,6 +1,6 @@
 # Layout plot of the drawn core
 #
-# klayout -zz -r layout/plot_layout.py [-rd gds=build/layout/kt_core.gds] [-rd png=docs/kt_core_layout.png]
+# klayout -zz -r layout/plot_layout.py [-rd gds=build/layout/kt_core.gds] [-rd png=doc/kt_core_layout.png]
 
 import os
 import sys
@@ -8,7 +8,7 @@ import sys
 import pya
 
 gds = globals().get("gds") or "build/layout/kt_core.gds"
-png = globals().get("png") or "docs/kt_core_layout.png"
+png = globals().get("png") or "doc/kt_core_layout.png"
 width = int(globals().get("width") or 1200)
 
 if not os.path.isfile(gds):

@@ -496,6 +496,41 @@ def startup_and_brownout_benches():
         expect_no_figure("brownout", folder, "before the dip")
 
 
+def lshift_run(folder, ratio_x, ratio_y, skip=None, osc_high=1.8):
+    """An lshift run: RO on VREG, OSC following it inverted 20 ns later, the held copies' currents."""
+    period = kt.LSHIFT_PERIOD
+    starts = periodic(1 / period, kt.LSHIFT_DELAY, 28.6e-6)
+    osc, level = [(0, osc_high)], osc_high
+    for s in starts:
+        for edge_at, new in ((s, 0.0), (s + period / 2, osc_high)):
+            if edge_at != skip:
+                osc += [(edge_at + 20e-9, level), (edge_at + 22e-9, new)]
+                level = new
+    columns = {"v(vdd)": constant(1.8), "v(vreg)": constant(VREG),
+               "v(ro)": pulses(starts, period / 2, level=VREG, edge=10e-9), "v(osc)": pwl(osc),
+               "v(xfx.a)": constant(VREG), "v(xfy.ab)": constant(VREG)}
+    for nfet, pfet, ratio in (("xfx.xn3", "xfx.xp3", ratio_x), ("xfy.xn4", "xfy.xp4", ratio_y)):
+        columns[f"@m.{nfet}.msky130_fd_pr__nfet_01v8[id]"] = constant(ratio * 1e-6)
+        columns[f"@m.{pfet}.msky130_fd_pr__pfet_01v8[id]"] = constant(-1e-6)
+    waves.write(os.path.join(folder, "lshift.txt"), 28.6e-6, columns, step=0.1e-6)
+    return starts
+
+
+@test
+def lshift_smaller_side_either_order():
+    with tempfile.TemporaryDirectory() as folder:
+        for ratio_x, ratio_y in ((2.0, 3.0), (3.0, 2.0)):
+            lshift_run(folder, ratio_x, ratio_y)
+            expect_figures("lshift", folder, {"ratio_x": ratio_x, "ratio_y": ratio_y, "ratio": 2.0})
+
+        # a missed edge or a short swing reads no figure
+        starts = lshift_run(folder, 2.0, 3.0)
+        lshift_run(folder, 2.0, 3.0, skip=starts[3])
+        expect_no_figure("lshift", folder, "does not follow")
+        lshift_run(folder, 2.0, 3.0, osc_high=1.5)
+        expect_no_figure("lshift", folder, "swings")
+
+
 @test
 def supply_bench_unsettled_windows_either_order():
     # windows 1 and 2 differ by 0.02%, the faster first or second; equal, they read no shift
@@ -505,8 +540,8 @@ def supply_bench_unsettled_windows_either_order():
                         {"v(osc)": ring(trim_f(temp)), "i(vmb)": constant(ICORE)})
         edge = kt.SETTLE + kt.WINDOW
         for first, second in ((250e3, 250.05e3), (250.05e3, 250e3), (250e3, 250e3)):
-            starts = periodic(first, 1e-6, edge) + periodic(second, edge + 0.5 / second, 1.6e-3)
-            waves.write(os.path.join(folder, "step.txt"), 1.6e-3,
+            starts = periodic(first, 1e-6, edge) + periodic(second, edge + 0.5 / second, 3.2e-3)
+            waves.write(os.path.join(folder, "step.txt"), 3.2e-3,
                         {"v(osc)": pulses(starts, 1e-6), "v(vreg)": constant(VREG),
                          "i(vmb)": constant(ICORE)})
             if first == second:

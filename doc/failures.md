@@ -18,7 +18,18 @@ fix now in the sources. Newest last within each block.
   the 100 mVpp, 1 MHz ripple through 20 ohm moved the core current by 0.22% (VREG by 0.21 mV):
   the PTAT loop rectifies what is left on PG's gate-source voltage.
   Fix: XCPG W 35 L 35 (about 2.4 pF): 0.428 degC at ss, icore 0.168%
-  (docs/attempts.md, ripple_shift).
+  (doc/attempts.md, ripple_shift).
+
+- **The copy's Y stack had 0.022 V of headroom at ff, 85 degC, 1.98 V (R15).** One W 12.5 L 20
+  device a side gave NC - VY = 0.363 V for the copy and its cascode together; XNCY kept 0.022 V
+  beyond its knee and the copy itself 0.0945 V (`signoff sim signoff/kavel_therm_dc.toml oppoint
+  --corner ff`). Fix: each side four W 3.125 L 20 units in series (same area, so the same offset)
+  raise the copy's Vgs by about 0.14 V, and W/L 2 cascodes lower theirs. Least margin 0.113 V at
+  ff and 0.118 V at ss.
+- **Off-state leakage is over its 0.08% budget (R6).** Summed as magnitudes on PG, VX, VY and the
+  first ring stage, the junction, GIDL and off-channel currents come to 0.20% of IU at ff, 85
+  degC. The budget counted only the off devices' channels; pair B's sources on VY alone take
+  0.072%. Narrower copy cascodes took PG from 13.9 to 9.6 pA (doc/attempts.md, leakage). Open.
 
 ## kt_startup
 - **A pfet kick could not start the core.** A pfet kick gated by the sense node S could pull PG
@@ -66,6 +77,17 @@ fix now in the sources. Newest last within each block.
   with I_R/5 (signoff, PG bypass 0.8 pF), and 1001 us once PG's bypass grew to about 2.4 pF for
   the ripple row (`signoff sim signoff/kavel_therm.toml startup --corner tt,ss,ff,sf,fs`: 643 to
   1172 us, the latest at sf, 0 degC; the limit is 2000 us).
+
+- **The start-up's pfet copy was the ripple's fast path (R13).** XMPC (W 2 L 20, gate PG) sits in
+  triode with its drain S held to VSS by CS, so its gate capacitance to S was part of PG's load to
+  a node that does not follow VDDB. Under 100 mVpp of ripple every mirror output rose 0.27% within
+  10 us, and the PTAT loop pulled it back over about 150 us; the design review read +0.515 degC in a
+  window that opens with the ripple. Found with scratch decks that metered IU_RING and IU_RAIL and fed the start-up
+  from its own clean supply: the whole shift moved with XMPC's source alone. Fix: XMPC at the same
+  W/L with a sixteenth of the area (W 0.5 L 5); the mirror outputs now move 0.02 to 0.04%, and the
+  ripple row reads +0.115 degC in the window that opens with the ripple and +0.229 degC settled.
+  Bypassing S to VDDB instead also cured it, but S then starts high on a cold ramp and the kick
+  never fires.
 
 ## kt_ring
 **F1. First cut: slope 0.144 %/K, flat at high temperature.**
@@ -145,8 +167,16 @@ edge, at its mid-swing crossing.
 Cause: the nominal bow after a trim linear in N (+1.82 degC at 0 degC, +1.16 at 85, tt) leaves
 only 0.7 degC for mismatch, and mismatch moves the slope by 0.33 to 0.51 %/K between samples.
 Fix: a fixed curvature term in the reading, T = 30 + 40 x + K x (1 - x) with K = 1.5 degC, zero at
-both trim points (benches/kt_read.py reading(); docs/attempts.md, trim_error). The per-part trim
+both trim points (benches/kt_read.py reading(); doc/attempts.md, trim_error). The per-part trim
 is still two points; K is a design constant chosen from the nominal tt run.
+
+**F11. A bias chain sized for matching broke the ring's edges (R14).** With the starve pfets at
+W 4 L 32 (two L 16 units), their drain node and channel shared charge with the stage output each
+time the input pfet closed: f rose 20% and the slope fell to 0.23 %/K. With the starve pfet below
+the switch, its L 32 channel (transit about 2 us) had to fill again every cycle: f fell 30% and
+the bow grew to +5.6 degC. The best variant (3b in doc/attempts.md) kept the slope but not the
+spread, because the spread is the PTAT current's (sigma of ln I(VDDB) 0.160 against 0.138 for f
+over 8 samples). The ring keeps its bias devices; its load grew to 4.5 x 4.5 um to re-centre f.
 
 ## kt_rail
 - **The IU_RAIL pfet 6 mV short of its headroom at fs.** With W 0.42 diodes VG sat at 1.432 V at
@@ -160,6 +190,11 @@ is still two points; K is a design constant chosen from the nominal tt run.
   kick gate that the startup bench probes, so the run crashed on a missing vector, which is no
   catch. Fix: the planted fault cuts the start-up's PG pin to a dangling net and keeps the
   instance; the bench then prints no figure (core current 0.0 nA, outside its band).
+
+- **The supply bench's settled window never settled in four windows.** After the 1.62 to 1.98 V
+  step the ring relaxes from +0.78% with a time constant of about 200 us (the PTAT loop), so the
+  third and fourth windows still differed by 0.021% at tt, 0 degC, and the bench printed no
+  figure. Fix: six windows after the step; the fourth agrees with the fifth.
 
 ## kt_ctrl
 - The notes of the first RTL cut (a START handshake lock-up, the acknowledge level, the name of

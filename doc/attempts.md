@@ -5,7 +5,7 @@ The pending list (`signoff/pending`) points here.
 
 ## The slope and the trim error (R1; rows slope, trim_error, trim_error_20_70)
 
-Made while designing kt_ring (issue 2).
+Made while designing kt_ring.
 
 Runs:
 - **signoff**: `signoff sim signoff/kavel_therm.toml trim --corner C --samples 0` (kt_core,
@@ -68,14 +68,14 @@ Other final runs (Q2 in kt_core):
 - A copy of the oppoint bench's deck, with the model names of xring.xmc and xsn1 changed to
   nfet_01v8_lvt: margin_xsn1_v at ss / sf / fs, 0 degC, 1.62 V is
   -0.088 / -0.088 / -0.088 V, and margin_xsp1_v is 0.310 / 0.196 / 0.400 V. With In = 14 IU (Q5)
-  xsn1 still reads -0.069 V. See docs/failures.md (kt_ring, the oppoint note): the oppoint bench now reads the starve
+  xsn1 still reads -0.069 V. See doc/failures.md (kt_ring, the oppoint note): the oppoint bench now reads the starve
   nfet as a switch.
 
 After the rail change (kt_rail diodes W 0.6, commit 5c5a9c3), `signoff sim signoff/kavel_therm.toml
 trim --corner C --samples 0` for each corner C gave s = 0.4013 (tt), 0.4167 (ss), 0.3867 (ff),
 0.4457 (sf) and 0.3712 (fs) %/K: the slope stretch row (s >= 0.4 %/K) is short at ff and fs.
 
-## trim_error with mismatch (row trim_error; issue 4, case 1)
+## trim_error with mismatch (row trim_error; second review of the plan, case 1)
 
 Run: `make signoff` (signoff run, trim bench, 30 mismatch samples a corner, 0 to 85 degC) on the
 Q2 design, linear-in-N reading, and offline re-readings of the same 150 samples' frequencies
@@ -85,7 +85,7 @@ reading - true temperature, worst over 0, 15, 30, 50, 70 and 85 degC, in degC.
 | # | reading | tt | ss | ff | sf | fs | note |
 |---|---|---|---|---|---|---|---|
 | 1 | linear in N: T = 30 + 40 x, x = (N - N30)/(N70 - N30) | -0.72 .. +2.72 | -0.55 .. +2.12 | -0.63 .. +2.87 | -0.55 .. +2.03 | - | fails at tt and ff: the nominal bow (+1.82 at 0 degC, tt) plus mismatch |
-| 2 | linear in 1/N (issue 4's suggestion) | -7 to -11 at 0 degC, nominal, every corner | | | | | see F7: nothing cancels IU's concavity in 1/N |
+| 2 | linear in 1/N (the second review's suggestion) | -7 to -11 at 0 degC, nominal, every corner | | | | | see F7: nothing cancels IU's concavity in 1/N |
 | 3 | linear in N plus a fixed curvature term: T = 30 + 40 x + K x (1 - x), K = 1.5 degC | -0.84 .. +1.00 | -1.50 .. +0.53 | -0.83 .. +1.16 | -1.70 .. +0.47 | -1.21 .. +0.21 (5 samples) | met in every sample read |
 
 K was chosen from the nominal tt run alone (`signoff sim signoff/kavel_therm.toml trim --corner tt
