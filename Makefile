@@ -17,8 +17,12 @@ sweep-temp:
 ripple:
 	$(SIM) ripple --corner tt
 
-# The tests: the RTL bench, then every sign-off check (its last line is the verdict).
-test: rtl-test cosim
+# The tests: the RTL bench and the measurement tests, then every sign-off configuration: the DC
+# rows on the schematic, the drawn core alone (DRC, LVS, extraction), then every row on the
+# extracted core. Each signoff run's last line is its verdict.
+test: rtl-test cosim layout
+	signoff run signoff/kavel_therm_dc.toml
+	signoff run signoff/kt_core.toml
 	signoff run $(CONFIG)
 
 # The tests of benches/kt_read.py on synthetic waveforms; make test runs them after rtl-test.
@@ -27,7 +31,9 @@ test: read-test
 read-test:
 	python3 tests/test_kt_read.py
 
-signoff: cosim
+signoff: cosim layout
+	signoff run signoff/kavel_therm_dc.toml
+	signoff run signoff/kt_core.toml
 	signoff run $(CONFIG)
 
 # The drawn core: Magic writes build/layout/kt_core.gds (and one GDS a block); signoff extracts

@@ -1,0 +1,173 @@
+Design review table
+===================
+
+The plan was reviewed before any design work (R1 to R12), again after the first cut on the
+schematic (R13 to R17), and once more on the plans for the layout, the model and the flow (R18
+to R22). A second reading of the plan against the specification found two more cases (S1, S2).
+Each row gives the failing case, its severity, the fix or the reason for none, and the test or
+run that covers it. Severity is **high** where a binding row of the specification would fail,
+**medium** where a budget or a test is missing, and **low** where only the margin or the CI
+time suffers.
+
+Figures are from the runs named. "Schematic" runs use the block files in ``design/``;
+"extracted" runs use the core drawn by ``layout/kt_core.tcl`` and extracted by signoff.
+Attempts at rows that are still unmet are in ``doc/attempts.md``, and design failures in
+``doc/failures.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 6 30 32
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run, and status
+   * - R1
+     - The planned 0.85 %/K slope is not in this kit: IU moves only about 5% from 0 to 85 degC,
+       so every budget in degC was 2 to 8 times too loose.
+     - high
+     - The ring's stages trip at the next stage's CTAT nfet threshold, so the ring adds the
+       slope. Budgets restated in df/f.
+     - ``make sweep-temp`` and the stretch row slope (``signoff sim signoff/kavel_therm.toml trim
+       --corner tt,ss,ff,sf,fs --samples 0``): 0.407 (tt), 0.419 (ss), 0.393 (ff) %/K on the
+       schematic. Open as a stretch row: s is under 0.4 %/K at ff and fs and in some samples.
+       The binding trim_error row holds.
+   * - R2
+     - The rail's bias branch does not fit 1.62 V: the follower's body effect puts VG near
+       1.5 V, and the IU_RAIL pfets fall into triode.
+     - high
+     - Follower in a deep n-well with its p-well on VREG; IU_RAIL from one long pfet.
+     - Row headroom in ``signoff/kavel_therm_dc.toml`` (``oppoint`` at ss, sf, fs and ff):
+       least margin 0.113 V or more, IU_RAIL pfet 0.12 V at fs. Gone.
+   * - R3
+     - pfet_01v8 cannot work on VREG near 0.9 V.
+     - high
+     - Every pfet on VREG is pfet_01v8_lvt.
+     - The same oppoint run prints each VREG pfet's margin; ring_frequency at sf. Gone.
+   * - R4
+     - The skewed corner was the wrong way round; the slow-nfet stacks at 1.62 V were never run,
+       and the level shifter's weakest case (fs, 1.98 V) was not.
+     - high
+     - Five corners with sf and fs at 1.62 V, 0 degC; a kt_lshift block run at fs, 1.98 V.
+     - Row lshift_ratio (``signoff sim signoff/kavel_therm_dc.toml lshift --corner fs``, 1.98 V,
+       0 degC): pull-down to pull-up ratio 3.82 against 2. Gone.
+   * - R5
+     - Supply ripple is rectified in the mirror's gate.
+     - high
+     - PG bypassed to VDDB (two 25 x 24.5 um MIM units), NG and the ring's diode to VSS.
+     - Row ripple_shift; see R13 for the fast path found later. Gone.
+   * - R6
+     - Leakage at ff, 85 degC was budgeted on the wrong leak.
+     - medium
+     - Long, narrow ring and kick devices; the kick's gate held at its source; narrower copy
+       cascodes.
+     - Row leakage (``signoff sim signoff/kavel_therm_dc.toml leakage --corner ff``): 0.2018% of
+       IU against 0.08%, every junction on PG, VX, VY and ring stage 1 counted. Open after three
+       attempts (``doc/attempts.md``); the binding trim_error row at ff holds.
+   * - R7
+     - The VY-to-VX copy's offset is not trimmed out.
+     - high
+     - Copy devices of 250 um2 a side, separate instances.
+     - Row trim_error over 30 samples at every corner. Gone on the schematic.
+   * - R8
+     - A one-shot start-up never re-arms after a dip of the shared rail.
+     - high
+     - Stateless, level-sensitive, current-limited kick.
+     - Rows startup_time and brownout_time at every corner, 0 and 85 degC. Gone.
+   * - R9
+     - Benches could print a passing figure from a dead or stalled circuit.
+     - high
+     - Readings from whole periods, an edge-count floor and a core-current band on every
+       figure; the ripple source present from t = 0.
+     - Faults ring_stops and no_startup print no figure; row ripple_zero; the tests of
+       ``benches/kt_read.py`` (``make read-test``). Gone.
+   * - R10
+     - A dead ring returns a stale count.
+     - high
+     - START clears the ring counter asynchronously; DONE always comes; saturation at 4095.
+     - Row logic_bench (``make rtl-test``). Gone in RTL.
+   * - R11
+     - The start-up figure could pass on the kick current.
+     - medium
+     - Final current from a settled late window with the kick off.
+     - Fault kick_late prints no figure. Gone.
+   * - R12
+     - The model as planned cannot reach 0.5%.
+     - high
+     - f(IU, VREG, T) on a ring bench; VREG with its load.
+     - Row model_error. Not built yet.
+   * - R13
+     - The ripple row passed only because its window opened 200 us after the ripple: the ring
+       rose 0.28% within 20 us of the onset.
+     - high
+     - The path was the start-up's pfet copy XMPC, whose gate capacitance to a node held to VSS
+       kept PG from following VDDB. XMPC is now W 0.5 L 5. The PG bypass is kept off the ring,
+       PB, IU_RING and VG in the layout.
+     - The ripple bench prints the window that opens with the ripple and a settled window, and
+       the row holds the larger (``signoff sim signoff/kavel_therm.toml ripple --corner tt``,
+       schematic: 0.115 and 0.229 degC). With method=gear and half the maxstep the row read
+       0.188 degC, within 0.05 degC. Gone on the schematic.
+   * - R14
+     - f and s spread widely over the samples, which puts a 3-sigma part over 500 kHz at ff.
+     - high
+     - Sizing the ring's bias chain for matching did not narrow the spread: the PTAT current
+       sets it (``doc/attempts.md``, R14). The ring's load was re-centred instead.
+     - Rows f85_ff_samples and f0_ss_samples on the trim bench's 30 samples.
+   * - R15
+     - The copy's Y stack kept 0.022 V of headroom at ff, 85 degC.
+     - high
+     - Four series units a side for the copy (higher Vgs at the same area) and W/L 2 cascodes.
+     - Row headroom at ss, sf, fs and ff: 0.113 V least. Gone.
+   * - R16
+     - The measurement script had no tests.
+     - medium
+     - Tests on synthetic waveforms from ``tests/cases/``.
+     - ``make read-test`` (``tests/test_kt_read.py``, closing line ``N passed, N failed``).
+       Gone.
+   * - R17
+     - CI took 54 minutes on 8 cores against an aim of 30.
+     - low
+     - The trim bench reads 20 whole periods with gear at a 20 ns maxstep; decks save only what
+       is read.
+     - ``.ci/run`` prints its wall time.
+   * - R18
+     - The PG bypass could not be drawn at W 35 L 35.
+     - high
+     - Two equal units of W 25 L 24.5 in the schematic and the script; the script stops when the
+       generator returns other sizes.
+     - LVS of ``signoff/kt_core.toml``; a request for 35 x 35 stops the script.
+   * - R19
+     - MIMs over devices break capm.10, which the signoff deck does not check.
+     - high
+     - A MIM field with only metal2 and above beneath.
+     - Row capm_violations in ``signoff/kt_core.toml`` (``layout/capm_check.py``, the full deck's
+       capm rules).
+   * - R20
+     - Benches that read device parameters cannot run on the extracted core.
+     - medium
+     - The DC rows (headroom, leakage, lshift_ratio) run on the schematic in
+       ``signoff/kavel_therm_dc.toml``, because a capacitance-only extraction moves no DC
+       operating point.
+     - ``signoff run signoff/kavel_therm_dc.toml``.
+   * - R21
+     - Block benches on the schematic cannot carry the ring's extracted wiring.
+     - high
+     - The model's ring bench adds the extracted capacitance of the ring's nets.
+     - Row model_error. Not built yet.
+   * - R22
+     - The flow's default constraints time unrelated clocks against each other.
+     - high
+     - Asynchronous clock groups, bounded synchronisers, a false path from OSC to COUNT.
+     - Rows logic_setup_slack and logic_hold_slack. Not built yet.
+   * - S1
+     - A trim linear in 1/N for a frequency law that is near linear in T.
+     - high
+     - The reading is linear in N with one fixed curvature term, T = 30 + 40 x + K x (1 - x).
+     - Row trim_error at every corner over 30 samples. Gone on the schematic.
+   * - S2
+     - START had no stated width or edge.
+     - medium
+     - The rising edge of START is captured asynchronously and clears COUNT and DONE; its later
+       level is ignored.
+     - Row logic_bench, cases (a) to (c) of ``rtl/kt_ctrl_tb.sv``. Gone in RTL.
