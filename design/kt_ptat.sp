@@ -41,19 +41,19 @@ XM3c NB NB VY VSS sky130_fd_pr__nfet_01v8 W=8 L=8 as=2.32 ad=2.32 ps=16.58 pd=16
 XM3d NB NB VY VSS sky130_fd_pr__nfet_01v8 W=8 L=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ top unit 4 of 4
 XM4  VY NB VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ bottom: sinks I + I/2
 
-* ---- VY-to-VX copy: each side four W 3.125 L 20 units in series (250 um2 a side, as before, so
+* ---- VY-to-VX copy: each side four W 3.13 L 20 units in series (250 um2 a side, as before, so
 * sigma(Vos) = sqrt2 x 3.356 mV/sqrt(250) = 0.30 mV, R7). W/L 0.039 lifts Vgs by about 0.14 V over
 * one W 12.5 L 20 device: that is the Y stack's headroom when hot (R15). With one device, ff 85 degC
 * 1.98 V left XNCY 0.022 V beyond its knee (NC - VY = 0.363 V for both stack devices); now about 0.26
 * and 0.24 V of Vds for XNCY and the copy (scratch operating point at ff, ss, sf, fs)
-XMCY1 DY NC MCY1 VSS sky130_fd_pr__nfet_01v8 W=3.125 L=20 as=0.906 ad=0.906 ps=6.83 pd=6.83 $ copy diode, top unit (gate on NC, above its cascode), I/2
-XMCY2 MCY1 NC MCY2 VSS sky130_fd_pr__nfet_01v8 W=3.125 L=20 as=0.906 ad=0.906 ps=6.83 pd=6.83 $ copy diode, unit 2 of 4
-XMCY3 MCY2 NC MCY3 VSS sky130_fd_pr__nfet_01v8 W=3.125 L=20 as=0.906 ad=0.906 ps=6.83 pd=6.83 $ copy diode, unit 3 of 4
-XMCY4 MCY3 NC VY VSS sky130_fd_pr__nfet_01v8 W=3.125 L=20 as=0.906 ad=0.906 ps=6.83 pd=6.83 $ copy diode, unit 4 of 4: NC = VY + Vgs
-XMCX1 DX NC MCX1 VSS sky130_fd_pr__nfet_01v8 W=3.125 L=20 as=0.906 ad=0.906 ps=6.83 pd=6.83 $ copy follower, top unit, I/2
-XMCX2 MCX1 NC MCX2 VSS sky130_fd_pr__nfet_01v8 W=3.125 L=20 as=0.906 ad=0.906 ps=6.83 pd=6.83 $ copy follower, unit 2 of 4
-XMCX3 MCX2 NC MCX3 VSS sky130_fd_pr__nfet_01v8 W=3.125 L=20 as=0.906 ad=0.906 ps=6.83 pd=6.83 $ copy follower, unit 3 of 4
-XMCX4 MCX3 NC VX VSS sky130_fd_pr__nfet_01v8 W=3.125 L=20 as=0.906 ad=0.906 ps=6.83 pd=6.83 $ copy follower, unit 4 of 4: holds VX at VY
+XMCY1 DY NC MCY1 VSS sky130_fd_pr__nfet_01v8 W=3.13 L=20 as=0.9077 ad=0.9077 ps=6.84 pd=6.84 $ copy diode, top unit (gate on NC, above its cascode), I/2
+XMCY2 MCY1 NC MCY2 VSS sky130_fd_pr__nfet_01v8 W=3.13 L=20 as=0.9077 ad=0.9077 ps=6.84 pd=6.84 $ copy diode, unit 2 of 4
+XMCY3 MCY2 NC MCY3 VSS sky130_fd_pr__nfet_01v8 W=3.13 L=20 as=0.9077 ad=0.9077 ps=6.84 pd=6.84 $ copy diode, unit 3 of 4
+XMCY4 MCY3 NC VY VSS sky130_fd_pr__nfet_01v8 W=3.13 L=20 as=0.9077 ad=0.9077 ps=6.84 pd=6.84 $ copy diode, unit 4 of 4: NC = VY + Vgs
+XMCX1 DX NC MCX1 VSS sky130_fd_pr__nfet_01v8 W=3.13 L=20 as=0.9077 ad=0.9077 ps=6.84 pd=6.84 $ copy follower, top unit, I/2
+XMCX2 MCX1 NC MCX2 VSS sky130_fd_pr__nfet_01v8 W=3.13 L=20 as=0.9077 ad=0.9077 ps=6.84 pd=6.84 $ copy follower, unit 2 of 4
+XMCX3 MCX2 NC MCX3 VSS sky130_fd_pr__nfet_01v8 W=3.13 L=20 as=0.9077 ad=0.9077 ps=6.84 pd=6.84 $ copy follower, unit 3 of 4
+XMCX4 MCX3 NC VX VSS sky130_fd_pr__nfet_01v8 W=3.13 L=20 as=0.9077 ad=0.9077 ps=6.84 pd=6.84 $ copy follower, unit 4 of 4: holds VX at VY
 * copy cascodes, nfet_01v8_lvt W 10 L 5, gates on NG: DX = DY = NG - Vgs(lvt). W/L 2 (W 16 L 16
 * before) lowers their Vgs, so the copy keeps about 0.22 V of Vds at the cold corners and MCX's Vds
 * no longer follows PG (without cascodes DIBL on MCX moved VX by 1.2 mV and IU by 10% over 1.62-1.98 V).

@@ -27,9 +27,11 @@
 .subckt kt_startup VDDB VSS PG NG
 
 * ---- sense: the comparator on S
-XMPC S PG VDDB VDDB sky130_fd_pr__pfet_01v8 W=0.5 L=5 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ pfet copy at the mirror unit's W/L, 1/16 of its area: it sits in triode with S
-* held by CS to VSS, so its gate capacitance to S kept PG from following VDDB ripple; at W 2 L 20 that
-* stray raised every mirror output by 0.27% within 10 us of a 100 mVpp ripple (R13), about 0.02% now
+XMPC S PG VDDB VDDB sky130_fd_pr__pfet_01v8 W=0.8 L=16 as=0.232 ad=0.232 ps=2.18 pd=2.18 $ pfet copy, a third of a mirror unit's area:
+* it sits in triode with S held by CS to VSS, so its gate capacitance to S keeps PG from following
+* VDDB ripple; at W 2 L 20 that stray raised every mirror output 0.27% within 10 us of 100 mVpp
+* (R13). W 0.8 L 16 carries 1.03 to 1.22 x a unit's current at 0 degC over the corners; shorter
+* copies of smaller area carry up to 5 x and release the kick too early (start-up 2004 us at sf)
 XMS1 S NG MS1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ nfet copy 1 of 8: W 0.5 (W 0.42 fails in the kit's ss section), L 160 in all: ~IU/7, the quiescent current
 XMS2 MS1 NG MS2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ nfet copy 2 of 8
 XMS3 MS2 NG MS3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ nfet copy 3 of 8

@@ -102,12 +102,11 @@ Attempts at rows that are still unmet are in ``doc/attempts.md``, and design fai
        rose 0.28% within 20 us of the onset.
      - high
      - The path was the start-up's pfet copy XMPC, whose gate capacitance to a node held to VSS
-       kept PG from following VDDB. XMPC is now W 0.5 L 5. The PG bypass is kept off the ring,
+       kept PG from following VDDB. XMPC is now W 0.8 L 16, a third of the area. The PG bypass is kept off the ring,
        PB, IU_RING and VG in the layout.
      - The ripple bench prints the window that opens with the ripple and a settled window, and
        the row holds the larger (``signoff sim signoff/kavel_therm.toml ripple --corner tt``,
-       schematic: 0.115 and 0.229 degC). With method=gear and half the maxstep the row read
-       0.188 degC, within 0.05 degC. Gone on the schematic.
+       schematic: 0.218 and 0.226 degC at tt, 0.211 and 0.214 degC at ss).
    * - R14
      - f and s spread widely over the samples, which puts a 3-sigma part over 500 kHz at ff.
      - high

@@ -549,7 +549,7 @@ proc draw_startup {} {
     # assist, E inverter pull-up, EB inverter pull-up, core-current copy
     set y [expr {$y + 0.5}]
     place_row 0.0 $y [list XMA {*}$p] {XMPI pfet_01v8_lvt 0.42 4} {XMP2 pfet_01v8 0.42 4} 0.5 \
-        {XMPC pfet_01v8 0.5 5}
+        {XMPC pfet_01v8 0.8 16}
     tie XMPI right
     tie XMP2 left
     tie XMPC left
@@ -680,6 +680,449 @@ proc draw_startup {} {
     mark start_pg [expr {($p1x + $p2x) / 2.0}] $pg_track
     mark start_ng $ng_x [expr {($ng1 + $ng2) / 2.0}]
     mark start_t [spot_x XMD2 top] [spot_y XMD2 top]
+}
+
+# ---------------------------------------------------------------- kt_ptat
+
+# Turn a placed MOS device a quarter turn about its centre: source and drain then face up
+# and down, and the gate contacts run along both sides.
+proc ptat_turn {name} {
+    global devices
+    set x [dict get $devices $name x]
+    set y [dict get $devices $name y]
+    select cell $name
+    rotate 90
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move to [microns [expr {$x - ($x2 - $x1) / 2.0}]] [microns [expr {$y - ($y2 - $y1) / 2.0}]]
+    select clear
+}
+
+# Round an offset from a device's centre outwards to the 5 nm grid, as the generator does
+# (W 3.125 is drawn 3.13 um wide).
+proc ptat_grid {offset} {
+    set steps [expr {ceil(abs($offset) * 200.0 - 1e-6)}]
+    return [expr {($offset < 0 ? -$steps : $steps) / 200.0}]
+}
+
+# Terminal and ring positions of a turned device: top and bottom are source and drain,
+# left and right the gate contacts.
+proc ptat_spot {name where} {
+    global devices
+    set x [dict get $devices $name x]
+    set y [dict get $devices $name y]
+    set unturned [dict get {top right bottom left left top right bottom
+        ring_top ring_right ring_bottom ring_left ring_left ring_top ring_right ring_bottom} $where]
+    lassign [spot $name $unturned] sx sy
+    return [list [expr {$x - [ptat_grid [expr {$sy - $y}]]}] [expr {$y + [ptat_grid [expr {$sx - $x}]]}]]
+}
+
+proc ptat_x {name where} {return [lindex [ptat_spot $name $where] 0]}
+proc ptat_y {name where} {return [lindex [ptat_spot $name $where] 1]}
+
+# Place turned MOS devices left to right, centred on y, with their rings abutted; a number
+# leaves a gap.
+proc ptat_row {x y args} {
+    foreach item $args {
+        if {[llength $item] == 1} {
+            set x [expr {$x + $item}]
+            continue
+        }
+        lassign $item name type w l
+        set half [ptat_grid [expr {$w / 2.0 + ([string match pfet* $type] ? 0.83 : 0.785)}]]
+        device $name $type $w $l [expr {$x + $half}] $y
+        ptat_turn $name
+        set x [expr {$x + 2.0 * $half}]
+    }
+    return $x
+}
+
+# Tie the top or bottom terminal of a turned device to its ring.
+proc ptat_tie {name side} {
+    lassign [ptat_spot $name $side] x y
+    set ring_y [ptat_y $name ring_$side]
+    rect metal1 [expr {$x - 0.145}] $y [expr {$x + 0.145}] $ring_y
+    via $x $ring_y 0 1
+}
+
+# Tie the gate of a turned device to the top or bottom of its ring, along one gate contact.
+proc ptat_gate_tie {name side ring} {
+    set x [ptat_x $name $side]
+    set ring_y [ptat_y $name ring_$ring]
+    rect metal1 [expr {$x - 0.115}] [ptat_y $name $side] [expr {$x + 0.115}] $ring_y
+    via $x $ring_y 0 1
+}
+
+# A turned dummy: every terminal on its ring.
+proc ptat_dummy {name side ring} {
+    ptat_tie $name top
+    ptat_tie $name bottom
+    ptat_gate_tie $name $side $ring
+}
+
+# Join the top or bottom terminals of turned neighbours. The bar is shifted 0.13 um outwards
+# from the contact strips, because the gate contacts end only 0.05 um short of the strips.
+proc ptat_bar {left right side} {
+    global devices
+    lassign [ptat_spot $left $side] x1 y
+    set x2 [ptat_x $right $side]
+    set inner [expr {[ptat_grid [expr {[dict get $devices $left w] / 2.0}]] - 0.25}]
+    set sign [expr {$side eq "top" ? 1 : -1}]
+    set near [expr {$y + $sign * 0.015}]
+    set far [expr {$y + $sign * 0.245}]
+    rect metal1 [expr {$x1 + $inner}] $near \
+        [expr {$x2 - [ptat_grid [expr {[dict get $devices $right w] / 2.0}]] + 0.25}] $far
+}
+
+# Join the facing gate contacts of turned neighbours, at height y.
+proc ptat_gate_bar {left right y} {
+    rect metal1 [expr {[ptat_x $left right] - 0.115}] [expr {$y - 0.115}] \
+        [expr {[ptat_x $right left] + 0.115}] [expr {$y + 0.115}]
+}
+
+proc ptat_gate_bars {y args} {
+    foreach left [lrange $args 0 end-1] right [lrange $args 1 end] {
+        ptat_gate_bar $left $right $y
+    }
+}
+
+# Join the top or bottom terminal of a turned device to the end of one gate contact.
+proc ptat_diode {name side gate} {
+    global devices
+    set w [expr {2.0 * [ptat_grid [expr {[dict get $devices $name w] / 2.0}]]}]
+    lassign [ptat_spot $name $side] x y
+    set gate_x [ptat_x $name $gate]
+    set sign [expr {$side eq "top" ? 1 : -1}]
+    set outer [expr {$gate_x > $x ? $gate_x + 0.115 : $gate_x - 0.115}]
+    set inner [expr {$gate_x > $x ? $x + $w / 2.0 - 0.2 : $x - $w / 2.0 + 0.2}]
+    rect metal1 $inner [expr {$y + $sign * 0.115}] $outer [expr {$y - $sign * 0.45}]
+}
+
+# A metal1 rail on the top or bottom ring line of turned devices in one row.
+proc ptat_rail {side args} {
+    set xs {}
+    foreach name $args {
+        lassign [ptat_spot $name ring_$side] x y
+        lappend xs [ptat_x $name ring_left] [ptat_x $name ring_right]
+        via $x $y 0 1
+    }
+    set xs [lsort -real $xs]
+    rect metal1 [lindex $xs 0] [expr {$y - 0.145}] [lindex $xs end] [expr {$y + 0.145}]
+    return $y
+}
+
+# Tie the gate of an unturned device to its ring, above or below.
+proc ptat_gate_ground {name side} {
+    lassign [spot $name $side] x y
+    set ring_y [spot_y $name ring_$side]
+    rect metal1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] $ring_y
+    via $x $ring_y 0 1
+}
+
+# Rows from the bottom: the copy cascodes, pair A beside the VY-to-VX copy, and the mirror
+# beside its cascodes in one n-well. The MIM field runs along the top edge, with the PG bypass
+# at the outer corner, and pair B stands as a column at the right edge. Long devices are
+# turned, so the units of each matched group sit side by side in one row between dummies.
+# Rings of unequal devices are kept 0.6 um apart: where they overlap, their contacts clash.
+proc draw_ptat {} {
+    global devices
+    new_cell kt_ptat
+    set lvt {nfet_01v8_lvt 10 5}
+    set half_a {nfet_01v8 1.65 20}
+    set copy {nfet_01v8 3.13 20}
+    set unit {pfet_01v8 2 20}
+    set cascode {pfet_01v8_lvt 2.8 4}
+    set apart 0.6
+
+    # pair A and the copy
+    set y1 3.215
+    set y2 [expr {$y1 + 3.215 + $apart + 10.715}]
+    set pair_a {XDA1 XM1a1 XM1a2 XM2a XM2b XM1b2 XM1b1 XDA2}
+    set copy_row {XDC1 XMCY1 XMCX4 XMCX3 XMCY2 XMCY3 XMCX1 XMCX2 XMCY4 XDC2}
+    set x [ptat_row 0.0 $y2 {*}[lmap name $pair_a {list $name {*}$half_a}]]
+    set copy_end [ptat_row $x $y2 {*}[lmap name $copy_row {list $name {*}$copy}]]
+    ptat_dummy XDA1 left top
+    ptat_dummy XDA2 right top
+    ptat_dummy XDC1 left top
+    ptat_dummy XDC2 right top
+    ptat_gate_bars $y2 {*}[lrange $pair_a 1 end-1]
+    ptat_gate_bars $y2 {*}[lrange $copy_row 1 end-1]
+    ptat_bar XM1a1 XM1a2 top
+    ptat_bar XM2a XM2b top
+    ptat_bar XM1b2 XM1b1 top
+    ptat_bar XM1a2 XM2a bottom
+    ptat_diode XM1a1 bottom left
+    ptat_diode XM1b1 bottom right
+    ptat_tie XM2b bottom
+    ptat_bar XMCX4 XMCX3 top
+    ptat_bar XMCY2 XMCY3 bottom
+    ptat_bar XMCX1 XMCX2 top
+
+    # copy cascodes, XNCX under XMCX1
+    set x [expr {[ptat_x XMCX1 bottom] - 1.0 - 5.0 * 5.785}]
+    ptat_row $x $y1 [list XDN1 {*}$lvt] [list XNCY {*}$lvt] [list XNCX {*}$lvt] [list XDN2 {*}$lvt]
+    ptat_dummy XDN1 left bottom
+    ptat_dummy XDN2 right bottom
+    ptat_gate_bar XNCY XNCX $y1
+    set right [expr {$copy_end + 4.09 + 9.43}]
+    set vss [ptat_rail bottom XDN1 XNCY XNCX XDN2]
+    rect metal1 0.0 [expr {$vss - 0.145}] $right [expr {$vss + 0.145}]
+
+    # mirror and its cascodes
+    set gap [expr {$y2 + 10.715 + 0.5}]
+    set y3 [expr {$gap + 0.5 + 10.715}]
+    set mirror {XDP1 XP4a XP1a XP2a XP3 XP6 XP5 XP2b XP1b XP4b XDP2}
+    set items {}
+    foreach name $mirror {
+        if {$name eq "XP6"} {
+            lappend items $apart {XP6 pfet_01v8 3 12} $apart
+        } else {
+            lappend items [list $name {*}$unit]
+        }
+    }
+    set x [expr {[ptat_row 0.0 $y3 {*}$items] + $apart}]
+    set low [expr {$y3 - 10.715 + 2.715}]
+    set high [expr {$low + 5.43}]
+    set lower {XDK1 XC4a XC3 XC5 XC4b XDK2}
+    set upper {XDK3 XC1a XC2a XC2b XC1b XDK4}
+    set nwell_right [ptat_row $x $low {*}[lmap name $lower {list $name {*}$cascode}]]
+    ptat_row $x $high {*}[lmap name $upper {list $name {*}$cascode}]
+    rect nwell -0.265 [expr {$y3 - 10.98}] [expr {$nwell_right + 0.265}] [expr {$y3 + 10.98}]
+    ptat_dummy XDP1 left top
+    ptat_dummy XDP2 right top
+    ptat_dummy XDK1 left bottom
+    ptat_dummy XDK2 right bottom
+    ptat_dummy XDK3 left top
+    ptat_dummy XDK4 right top
+    set vddb [ptat_rail top {*}[lreplace $mirror 5 5]]
+    foreach name [lrange $mirror 1 end-1] {
+        lassign [ptat_spot $name top] sx sy
+        rect metal1 [expr {$sx - 0.145}] $sy [expr {$sx + 0.145}] $vddb
+    }
+    ptat_gate_bars $y3 {*}[lrange $mirror 1 end-1]
+    ptat_gate_bars $low {*}[lrange $lower 1 end-1]
+    ptat_gate_bars $high {*}[lrange $upper 1 end-1]
+    set link_x [ptat_x XC4b right]
+    rect metal1 [expr {$link_x - 0.115}] $low [expr {$link_x + 0.115}] $high
+    ptat_diode XC5 bottom right
+    set ring_x [ptat_x XDP2 ring_right]
+    via $ring_x $high 0 1
+    via [expr {$ring_x + $apart}] $high 0 1
+    rect metal1 $ring_x [expr {$high - 0.145}] [expr {$ring_x + $apart}] [expr {$high + 0.145}]
+
+    # pair B column
+    set column_x [expr {$right - 4.715}]
+    set column {XDB1 XM3a XM3b XM4 XM3c XM3d XDB2}
+    set y 0.0
+    foreach name $column {
+        device $name nfet_01v8 8 8 $column_x [expr {$y + 4.785}]
+        set y [expr {$y + 9.57}]
+    }
+    foreach name {XDB1 XDB2} {
+        tie $name left
+        tie $name right
+    }
+    ptat_gate_ground XDB1 bottom
+    ptat_gate_ground XDB2 top
+    foreach name {XM3a XM3b XM3c XM3d} {
+        diode $name left
+    }
+    tie XM4 left
+    foreach below {XM3a XM3b XM4 XM3c} above {XM3b XM4 XM3c XM3d} {
+        gate_link $below $above $column_x
+    }
+
+    # MIM field, each bottom plate 1.2 um from the next for capm.11
+    set field [expr {$vddb + 1.71}]
+    set x 0.0
+    foreach {name w l} {XCPGA 25 24.5 XCPGB 25 24.5 XCNG 10 10} {
+        set half [expr {$w / 2.0 + 0.93}]
+        device $name cap_mim_m3_1 $w $l [expr {$x + $half}] [expr {$field + $l / 2.0 + 0.2}]
+        set x [expr {$x + 2.0 * $half + 1.2}]
+    }
+
+    # DY and DX: copy drains down to their cascodes, DY around the ring ties
+    set x [ptat_x XMCX1 bottom]
+    rect metal1 [expr {$x - 0.145}] [ptat_y XNCX top] [expr {$x + 0.145}] [ptat_y XMCX1 bottom]
+    lassign [ptat_spot XMCY1 bottom] x y
+    set jog [expr {([ptat_y XNCY ring_top] + [ptat_y XMCY1 ring_bottom]) / 2.0}]
+    set start [expr {[ptat_x XNCY top] - 4.5}]
+    wire metal1 0.29 $start [ptat_y XNCY top] $start $jog $x $jog $x $y
+
+    # series nodes of the copy
+    foreach {from to side} {XMCX3 XMCX2 bottom XMCY1 XMCY2 top XMCY3 XMCY4 top} {
+        lassign [ptat_spot $from $side] x1 y
+        set x2 [ptat_x $to $side]
+        via $x1 $y 1 2
+        via $x2 $y 1 2
+        wire metal2 0.2 $x1 $y $x2 $y
+    }
+
+    # VX: the lower ends of pair A and the copy's X output
+    set vx_y [ptat_y XM2a bottom]
+    foreach name {XM2a XM1b2 XMCX4} {
+        via [ptat_x $name bottom] $vx_y 1 3
+    }
+    wire metal3 0.3 [ptat_x XM2a bottom] $vx_y [ptat_x XMCX4 bottom] $vx_y
+
+    # VY: the copy's Y input up the right edge to pair B
+    set vy_x [spot_x XM3a right]
+    via [ptat_x XMCY4 bottom] $vx_y 1 3
+    wire metal3 0.3 [ptat_x XMCY4 bottom] $vx_y $vy_x $vx_y
+    via $vy_x $vx_y 2 3
+    foreach name {XM3a XM3b XM4 XM3c XM3d} {
+        via $vy_x [dict get $devices $name y] 1 2
+    }
+    wire metal2 0.2 $vy_x $vx_y $vy_x [dict get $devices XM3d y]
+
+    # NB: pair B cascodes to the column's diodes
+    set nb_x [spot_x XM3a left]
+    set nb_y [ptat_y XC2a top]
+    foreach name {XC2a XC2b} {
+        via [ptat_x $name top] $nb_y 1 3
+    }
+    wire metal3 0.3 [ptat_x XC2a top] $nb_y $nb_x $nb_y
+    via $nb_x $nb_y 2 3
+    foreach name {XM3a XM3b XM3c XM3d} {
+        via $nb_x [dict get $devices $name y] 1 2
+    }
+    wire metal2 0.2 $nb_x [dict get $devices XM3a y] $nb_x [dict get $devices XM3d y]
+
+    # NC: cascode Y drain, copy gates, and the copy Y cascode's drain in the mirror
+    set nc_x [expr {([ptat_x XMCX4 right] + [ptat_x XMCX3 left]) / 2.0}]
+    set nc_y [ptat_y XNCY bottom]
+    via $nc_x $nc_y 1 2
+    via $nc_x $y2 1 2
+    wire metal2 0.2 $nc_x $nc_y $nc_x $y2
+    set nc_x [expr {([ptat_x XMCY2 right] + [ptat_x XMCY3 left]) / 2.0}]
+    lassign [ptat_spot XC3 bottom] cx cy
+    via $nc_x $y2 1 2
+    via $cx $cy 1 2
+    wire metal2 0.2 $nc_x $y2 $nc_x $gap $cx $gap $cx $cy
+
+    # NG: pair A, the copy cascodes' gates, the pair A cascodes and the capacitor
+    set ng_x [expr {([ptat_x XNCY right] + [ptat_x XNCX left]) / 2.0}]
+    set ng_a [expr {([ptat_x XM2a right] + [ptat_x XM2b left]) / 2.0}]
+    set ng_y [expr {[ptat_y XC1a top] + 1.35}]
+    set ng_up [ptat_x XDK1 top]
+    via $ng_x $y1 1 3
+    via $ng_a $y2 1 3
+    wire metal3 0.3 $ng_x $vss $ng_x $y2 $ng_a $y2
+    wire metal3 0.3 $ng_up $y2 $ng_up $gap
+    via $ng_up $gap 2 3
+    wire metal2 0.2 $ng_up $gap $ng_up $ng_y [ptat_x XC1b top] $ng_y
+    foreach name {XC1a XC1b} {
+        lassign [ptat_spot $name top] tx ty
+        via $tx $ty 1 2
+        wire metal2 0.2 $tx $ty $tx $ng_y
+    }
+    set cap_x [ptat_x XC1b top]
+    via $cap_x $ng_y 2 4
+    wire metal4 0.4 $cap_x $ng_y $cap_x [expr {$field + 1.0}]
+
+    # PG: copy X cascode's drain, cascode gates, mirror gates and the bypass
+    set pg_x [ptat_x XC4b right]
+    lassign [ptat_spot XNCX bottom] pg_drain pg_y
+    set pg_drain [expr {$pg_drain + 4.2}]
+    via $pg_drain $pg_y 1 3
+    wire metal3 0.3 $pg_drain $vss $pg_drain $gap
+    via $pg_drain $gap 2 3
+    via $pg_x $low 1 2
+    wire metal2 0.2 $pg_drain $gap $pg_x $gap $pg_x $low
+    set pg_mirror [expr {([ptat_x XP6 right] + [ptat_x XP5 left]) / 2.0}]
+    set pg_cascode [ptat_x XC1a left]
+    via $pg_mirror $y3 1 4
+    via $pg_cascode $high 1 4
+    set bypass_y [expr {$vddb + 0.6}]
+    set pg_b [expr {[lindex [plate XCPGB top] 0] + 6.0}]
+    wire metal4 0.4 $pg_cascode $high $pg_mirror $high $pg_mirror [expr {$field + 1.0}]
+    wire metal4 0.4 $pg_mirror $bypass_y $pg_b $bypass_y $pg_b [expr {$field + 1.0}]
+
+    # PX: mirror drains to the cascode sources, one metal3 track a net
+    set track [expr {$gap + 1.84}]
+    foreach {net drains sources} {
+        PXR {XP4a XP4b} {XC4a XC4b}
+        PXA {XP1a XP1b} {XC1a XC1b}
+        PXB {XP2a XP2b} {XC2a XC2b}
+        PXY {XP3} {XC3}
+        PX5 {XP5} {XC5}
+    } {
+        set xs {}
+        foreach name $drains {
+            lassign [ptat_spot $name bottom] dx dy
+            via $dx $dy 1 2
+            via $dx $track 2 3
+            wire metal2 0.2 $dx $dy $dx $track
+            lappend xs $dx
+        }
+        foreach name $sources {
+            if {[lsearch $lower $name] >= 0} {
+                lassign [ptat_spot $name top] sx sy
+                set sx [expr {$sx - 0.8}]
+            } else {
+                lassign [ptat_spot $name bottom] sx sy
+                set sx [expr {$sx + 0.8}]
+            }
+            via $sx $sy 1 2
+            via $sx $track 2 3
+            wire metal2 0.2 $sx $track $sx $sy
+            lappend xs $sx
+        }
+        set xs [lsort -real $xs]
+        wire metal3 0.3 [lindex $xs 0] $track [lindex $xs end] $track
+        set track [expr {$track + 0.8}]
+    }
+
+    # IU_RING and IU_RAIL out to the right edge
+    set ring_y [ptat_y XC4a bottom]
+    foreach name {XC4a XC4b} {
+        via [ptat_x $name bottom] $ring_y 1 3
+    }
+    wire metal3 0.3 [ptat_x XC4a bottom] $ring_y $right $ring_y
+    lassign [ptat_spot XP6 bottom] rx ry
+    set rail_y [expr {$ng_y + 2.5}]
+    via $rx $ry 1 2
+    via $rx $rail_y 2 3
+    wire metal2 0.2 $rx $ry $rx $rail_y
+    wire metal3 0.3 $rx $rail_y $right $rail_y
+
+    # VSS: return of pair A's and pair B's bottom units, and the NG capacitor's plate
+    lassign [ptat_spot XM2b ring_bottom] x y
+    via $x $y 1 2
+    via $x $vss 1 2
+    wire metal2 0.2 $x $y $x $vss
+    set vss_x [spot_x XM4 ring_left]
+    set plate_y [expr {[dict get $devices XCNG y] - 2.0}]
+    via $vss_x [dict get $devices XM4 y] 1 2
+    via $vss_x $vss 1 2
+    via $vss_x $plate_y 0 3
+    wire metal2 0.2 $vss_x $vss $vss_x $plate_y
+    wire metal3 0.4 [expr {[lindex [plate XCNG bottom] 2] - 0.5}] $plate_y $vss_x $plate_y
+
+    # VDDB: mirror rail to the bypass plates
+    foreach name {XCPGA XCPGB} {
+        set x [expr {[lindex [plate $name capm] 0] + 4.0}]
+        via $x $vddb 1 3
+        wire metal3 0.4 $x $vddb $x [expr {$field + 0.5}]
+    }
+
+    # ports and probed nets
+    pin VSS metal1 1.0 $vss
+    pin VDDB metal1 1.0 $vddb
+    pin PG metal3 $pg_drain 0.5
+    pin NG metal3 $ng_x 0.5
+    pin IU_RING metal3 [expr {$right - 0.5}] $ring_y
+    pin IU_RAIL metal3 [expr {$right - 0.5}] $rail_y
+    label_on VX metal3 25.0 $vx_y
+    label_on VY metal2 $vy_x [expr {$vx_y + 2.0}]
+    mark ptat_vss 1.0 $vss
+    mark ptat_vddb 1.0 $vddb
+    mark ptat_pg $pg_drain $vss
+    mark ptat_ng $ng_x $vss
+    mark ptat_iu_ring $right $ring_y
+    mark ptat_iu_rail $right $rail_y
+    mark ptat_vx 25.0 $vx_y
+    mark ptat_vy $vy_x [expr {$vx_y + 2.0}]
 }
 
 # ---------------------------------------------------------------- kt_core

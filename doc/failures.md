@@ -83,11 +83,17 @@ fix now in the sources. Newest last within each block.
   a node that does not follow VDDB. Under 100 mVpp of ripple every mirror output rose 0.27% within
   10 us, and the PTAT loop pulled it back over about 150 us; the design review read +0.515 degC in a
   window that opens with the ripple. Found with scratch decks that metered IU_RING and IU_RAIL and fed the start-up
-  from its own clean supply: the whole shift moved with XMPC's source alone. Fix: XMPC at the same
-  W/L with a sixteenth of the area (W 0.5 L 5); the mirror outputs now move 0.02 to 0.04%, and the
-  ripple row reads +0.115 degC in the window that opens with the ripple and +0.229 degC settled.
+  from its own clean supply: the whole shift moved with XMPC's source alone. Fix: XMPC
+  with a third of the area (W 0.8 L 16); the ripple row
+  now reads +0.218 degC in the window that opens with the ripple and +0.226 degC settled at tt,
+  +0.211 and +0.214 degC at ss (`signoff sim signoff/kavel_therm.toml ripple --corner tt,ss`).
   Bypassing S to VDDB instead also cured it, but S then starts high on a cold ramp and the kick
   never fires.
+- **A small start-up copy released the kick too early.** XMPC at W 0.5 L 5 (a sixteenth of the
+  area) carried 5 x a mirror unit's current (shorter L, lower threshold), so the kick let go at
+  half the running current and the PTAT loop climbed the rest alone: start-up 2004 us at sf,
+  0 degC, over the 2000 us limit (`signoff sim signoff/kavel_therm.toml startup --corner
+  ss,ff,sf,fs`). W 0.8 L 16 carries 1.03 to 1.22 x a unit: 1272 us at sf and 1234 us at ss.
 
 ## kt_ring
 **F1. First cut: slope 0.144 %/K, flat at high temperature.**
