@@ -106,7 +106,8 @@ Attempts at rows that are still unmet are in ``doc/attempts.md``, and design fai
        PB, IU_RING and VG in the layout.
      - The ripple bench prints the window that opens with the ripple and a settled window, and
        the row holds the larger (``signoff sim signoff/kavel_therm.toml ripple --corner tt``,
-       schematic: 0.218 and 0.226 degC at tt, 0.211 and 0.214 degC at ss).
+       schematic: 0.218 and 0.226 degC at tt, 0.211 and 0.214 degC at ss). With method=gear and half
+       the maxstep the tt row read 0.2075 degC, 0.018 degC from the default run.
    * - R14
      - f and s spread widely over the samples, which puts a 3-sigma part over 500 kHz at ff.
      - high

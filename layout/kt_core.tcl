@@ -1197,6 +1197,8 @@ proc draw_core {} {
     via $vreg_x $well_y 0 2
     wire metal2 0.3 $vreg_x $vreg_y $vreg_x $well_y
 
+    join_ptat
+
     # ports and probed nets
     pin VDDB metal1 {*}[at XSTART start_vddb]
     pin VDD metal2 $vdd_x [expr {$vdd_y + 2.0}]
@@ -1210,6 +1212,67 @@ proc draw_core {} {
     label_on NG metal2 {*}[at XSTART start_ng]
     label_on IU_RAIL metal2 {*}[at XRAIL rail_iu]
     label_on xstart_t metal1 {*}[at XSTART start_t]
+}
+
+# The PTAT's ports to the start-up, the rail, the ring and the VSS spine. Its wires leave the
+# PTAT along the bottom and right edges, away from the PG bypass along the top edge.
+proc join_ptat {} {
+    global marks spine_x
+
+    # PG: down on metal4 over the start-up's S wire to its PG track. The upper via sits below
+    # the PTAT's edge, where its pad cannot form a notch with the PTAT's own via pad.
+    lassign [at XPTAT ptat_pg] pg_x pg_top
+    lassign [at XSTART start_pg] - pg_y
+    set pg_via [expr {$pg_top - 0.4}]
+    wire metal3 0.3 $pg_x $pg_top $pg_x $pg_via
+    via $pg_x $pg_via 3 4
+    via $pg_x $pg_y 3 4
+    wire metal4 0.4 $pg_x $pg_via $pg_x $pg_y
+
+    # NG: across the gap above the start-up, down to its NG wire clear of the PG track
+    lassign [at XPTAT ptat_ng] ng_x ng_top
+    lassign [at XSTART start_ng] start_x
+    set ng_y [expr {$ng_top - 4.0}]
+    set drop_y [expr {$pg_y + 2.0}]
+    wire metal3 0.3 $ng_x $ng_top $ng_x $ng_y $start_x $ng_y $start_x $drop_y
+    via $start_x $drop_y 2 3
+
+    # VDDB: start-up rail up the left edge to the mirror rail
+    lassign [at XSTART start_vddb] vddb_x vddb_y
+    lassign [at XPTAT ptat_vddb] mirror_x mirror_y
+    via $vddb_x $vddb_y 1 2
+    via $mirror_x $mirror_y 1 2
+    wire metal2 0.3 $vddb_x $vddb_y $vddb_x $mirror_y $mirror_x $mirror_y
+
+    # VSS: PTAT rail to the spine
+    lassign [at XPTAT ptat_iu_ring] edge_x
+    lassign [at XPTAT ptat_vss] - vss_y
+    rect metal1 [expr {$edge_x - 0.5}] [expr {$vss_y - 0.145}] $spine_x [expr {$vss_y + 0.145}]
+    via $spine_x $vss_y 1 3
+
+    # IU_RAIL: over the end of the spine to the rail's gate wire
+    lassign [at XPTAT ptat_iu_rail] rail_x rail_y
+    lassign [at XRAIL rail_iu] iu_x iu_y
+    wire metal3 0.3 $rail_x $rail_y $iu_x $rail_y $iu_x $iu_y
+    via $iu_x $iu_y 2 3
+
+    # IU_RING: down the channel between the PTAT and the spine to the ring's stub
+    lassign [at XPTAT ptat_iu_ring] ring_x ring_y
+    set pin_x [expr {$ring_x - 0.03}]
+    set channel_x [expr {$ring_x + 0.37}]
+    if {[dict exists $marks core_iu_ring]} {
+        lassign [dict get $marks core_iu_ring] - stub_y
+    } else {
+        set stub_y [lindex [at XPTAT ptat_vss] 1]
+    }
+    via $pin_x $ring_y 2 3
+    rect metal2 [expr {$pin_x - 0.185}] [expr {$ring_y - 0.185}] [expr {$channel_x + 0.15}] \
+        [expr {$ring_y + 0.185}]
+    wire metal2 0.3 $channel_x $ring_y $channel_x $stub_y
+
+    # probed nets
+    label_on xptat_vx metal3 {*}[at XPTAT ptat_vx]
+    label_on xptat_vy metal2 {*}[at XPTAT ptat_vy]
 }
 
 # ---------------------------------------------------------------- main
