@@ -1125,6 +1125,264 @@ proc draw_ptat {} {
     mark ptat_vy $vy_x [expr {$vx_y + 2.0}]
 }
 
+# ---------------------------------------------------------------- kt_ring
+
+# One stage column, from the bottom: the sink XSN, the input nfet XIN, the input pfet XIP, the
+# starve pfet XSP, then the load XCL in a field of its own. The columns abut ring to ring, so the
+# rails and tracks join, and each output stub on the right edge meets the next input stub. The
+# input pair sits under the load's top plate, so the output rises straight into it.
+proc ring_devices {} {
+    global devices ring
+    place_row 0.0 0.0 {XSN nfet_01v8_lvt 16 8}
+    set width [spot_x XSN ring_right]
+    set middle [dict get $devices XSN x]
+
+    # input pair, its drains' column 0.35 um inside the top plate's right edge
+    set load_x [expr {$width - (4.5 / 2.0 + 0.93)}]
+    set output_x [expr {$load_x + 4.5 / 2.0 - 0.925 - 0.35}]
+    set input_x [expr {$output_x - 0.75}]
+    set y [expr {[spot_y XSN ring_top] + 0.5}]
+    device XIN nfet_01v8 4 0.5 $input_x [expr {$y + 4 / 2.0 + 0.785}]
+    set y [expr {[spot_y XIN ring_top] + 0.61}]
+    device XIP pfet_01v8_lvt 1 1 $input_x [expr {$y + 1 / 2.0 + 0.83}]
+    set y [expr {[spot_y XIP ring_top] + 0.5}]
+    device XSP pfet_01v8_lvt 1 8 $middle [expr {$y + 1 / 2.0 + 0.83}]
+
+    # load, its capm 0.4 um above the n-well
+    set well_top [expr {[spot_y XSP ring_top] + 0.265}]
+    device XCL cap_mim_m3_1 4.5 4.5 $load_x [expr {$well_top + 0.4 + 4.5 / 2.0}]
+    lassign [plate XCL bottom] - band_bottom - band_top
+    lassign [plate XCL top] - - plate_right
+    lassign [plate XCL strip] strip_left
+
+    set ring [dict create width $width middle $middle input_x $input_x \
+        output_x $output_x return_x [format %.2f [expr {($plate_right + $strip_left) / 2.0}]] \
+        signal_y [expr {([spot_y XIN ring_top] + [spot_y XIP ring_bottom]) / 2.0}] \
+        iu_y [spot_y XSN bottom] pb_y [spot_y XSP top] vreg_y [spot_y XSP ring_top] \
+        band_bottom $band_bottom band_top $band_top track_y [expr {$band_top + 1.45}] \
+        sink_top [spot_y XSN ring_top] pfet_bottom [spot_y XSP ring_bottom] top [expr {$band_top + 1.6}]]
+}
+
+# Rails, bias tracks and the load band, the same in every column.
+proc ring_tracks {} {
+    global ring
+    dict with ring {}
+    rail bottom XSN
+    rail top XSP
+    rect metal2 0.0 [expr {$iu_y - 0.15}] $width [expr {$iu_y + 0.15}]
+    rect metal2 0.0 [expr {$pb_y - 0.15}] $width [expr {$pb_y + 0.15}]
+
+    # join the input devices' rings to their neighbours'
+    rect li [expr {$input_x - 0.085}] [spot_y XSN ring_top] [expr {$input_x + 0.085}] \
+        [spot_y XIN ring_bottom]
+    rect li [expr {$input_x - 0.085}] [spot_y XIP ring_top] [expr {$input_x + 0.085}] \
+        [spot_y XSP ring_bottom]
+
+    # bottom plates joined along the row (VSS)
+    rect metal3 0.0 $band_bottom $width $band_top
+}
+
+proc ring_stage {} {
+    global ring
+    new_cell kt_ring_stage
+    ring_devices
+    ring_tracks
+    dict with ring {}
+
+    # sources on the rails, gates on the bias tracks
+    tie XSN left
+    tie XSP left
+    via {*}[spot XSN bottom] 1 2
+    via {*}[spot XSP top] 1 2
+
+    # S: input nfet to the sink, below the sink's top gate contact
+    lassign [up XIN left] sx sy
+    lassign [spot XSN right] dx
+    set dy [expr {[spot_y XSN top] - 0.66}]
+    via $dx $dy 1 2
+    wire metal2 0.3 $sx $sy $sx $dy $dx $dy
+
+    # P: starve pfet to input pfet
+    lassign [up XIP left] px py
+    lassign [up XSP right] qx qy
+    wire metal2 0.3 $px $py $px $qy $qx $qy
+
+    # IN: both gates, stub from the left edge
+    wire metal1 0.23 $input_x [spot_y XIN top] $input_x [spot_y XIP bottom]
+    via $input_x $signal_y 1 3
+    rect metal3 0.0 [expr {$signal_y - 0.2}] $input_x [expr {$signal_y + 0.2}]
+
+    # OUT: both drains, stub to the right edge, up to the load's top plate
+    foreach name {XIN XIP} {
+        up $name right 2 [expr {$output_x - [spot_x $name right]}]
+    }
+    wire metal2 0.3 $output_x [spot_y XIN right] $output_x [spot_y XIP right]
+    via $output_x $signal_y 2 4
+    rect metal3 $output_x [expr {$signal_y - 0.2}] $width [expr {$signal_y + 0.2}]
+    lassign [plate XCL top] - plate_bottom
+    wire metal4 0.4 $output_x $signal_y $output_x [expr {$plate_bottom + 0.5}]
+
+    # RO return, over every stage alike, its risers' via pads 1.34 um clear of the loads
+    rect metal2 0.0 [expr {$track_y - 0.15}] $width [expr {$track_y + 0.15}]
+}
+
+# The same devices with every terminal on its body's rail, so that LVS drops them.
+proc ring_dummy {} {
+    new_cell kt_ring_dummy
+    ring_devices
+    ring_tracks
+    foreach name {XSN XIN XIP XSP} {
+        tie $name left
+        tie $name right
+        diode $name left
+    }
+
+    # Short the load's plates on its left, away from the RO riser that passes on its right.
+    lassign [plate XCL top] left bottom - top
+    lassign [plate XCL capm] capm_left
+    set middle [expr {($bottom + $top) / 2.0}]
+    set short_x [expr {$capm_left - 0.87}]
+    via $short_x $middle 3 4
+    wire metal4 0.4 $short_x $middle [expr {$left + 0.5}] $middle
+}
+
+# The bias row over its two bypass MIMs, then the row of stages: a dummy column, stages 1 to 3
+# and a dummy column. RO returns from the right dummy to the left one along a track that crosses
+# every stage alike.
+proc draw_ring {} {
+    global ring
+    ring_stage
+    ring_dummy
+    new_cell kt_ring
+    dict with ring {}
+
+    # XCNB keeps 1.34 um from the core's VSS spine (metal3) beside the cell
+    device XCNB cap_mim_m3_1 10 10 6.43 5.2
+    lassign [plate XCNB bottom] - - - cap_top
+
+    # bias row: matched lvt diode and copy, the regular copy, the pfet diode
+    set pb_track [expr {$cap_top + 0.65}]
+    set bias_y [expr {$pb_track + 0.75}]
+    place_row 0.0 $bias_y {XMD nfet_01v8_lvt 0.42 8} {XMC nfet_01v8_lvt 0.42 8} 0.5 \
+        {XMR nfet_01v8 0.5 8} 0.7 {XMPD pfet_01v8_lvt 1 8}
+    device XCPB cap_mim_m3_1 10 10 [expr {[spot_x XMPD ring_right] - 6.49}] 5.2
+
+    # stage row, its n-well taps clear of the pfet diode's n-well
+    set row [expr {[spot_y XMPD ring_top] + 0.74}]
+    set x 0.0
+    foreach {instance cell} {XDL kt_ring_dummy XS1 kt_ring_stage XS2 kt_ring_stage \
+            XS3 kt_ring_stage XDR kt_ring_dummy} {
+        place $instance $cell $x $row
+        set x [expr {$x + $width}]
+    }
+    set right [expr {4.0 * $width}]
+
+    # VSS: nfet sources and rings, XCNB's bottom plate, the load band
+    tie XMD left
+    tie XMC left
+    tie XMR left
+    # join the bias rings to each other and to the row's
+    rect li [spot_x XMC ring_right] [expr {$bias_y - 0.085}] [spot_x XMR ring_left] \
+        [expr {$bias_y + 0.085}]
+    rect li 0.215 [spot_y XMD ring_top] 0.385 $row
+
+    # XCNB's bottom plate up to XMD's ring
+    via 2.0 $bias_y 0 3
+    wire metal3 0.4 2.0 $bias_y 2.0 [expr {$cap_top - 0.5}]
+    # load band down to the left dummy's sink ring
+    set drop_y [expr {$row + $sink_top}]
+    via 3.0 $drop_y 0 3
+    wire metal3 0.4 3.0 $drop_y 3.0 [expr {$row + $band_bottom + 0.5}]
+    set vss_y [expr {$row + ($band_bottom + $band_top) / 2.0}]
+    rect metal3 0.0 [expr {$vss_y - 0.3}] 1.0 [expr {$vss_y + 0.3}]
+
+    # IU_RING: diode, gates, XCNB's top plate, the sink gates
+    diode XMD right
+    gate_bar XMD XMC
+    # the wider XMR's gate contact sits higher: join it at its own height
+    set gy [spot_y XMR top]
+    rect metal1 [gate_end XMC right] [expr {$gy - 0.115}] [gate_end XMR left] [expr {$gy + 0.115}]
+    lassign [spot XMD top] gx gy
+    via $gx $gy 1 4
+    wire metal4 0.4 $gx [expr {$cap_top - 1.0}] $gx $gy
+    lassign [spot XMC top] gx gy
+    via $gx $gy 1 2
+    wire metal2 0.3 $gx $gy $gx [expr {$row + $iu_y}]
+
+    # IU_RING port on the left edge, high enough to face the PTAT's slot
+    set iu_x 1.5
+    set iu_y_port [expr {$row + 6.0}]
+    wire metal2 0.3 $iu_x [expr {$row + $iu_y}] $iu_x $iu_y_port
+    rect metal2 0.0 [expr {$iu_y_port - 0.15}] $iu_x [expr {$iu_y_port + 0.15}]
+
+    # PB: copy drains, pfet diode, XCPB's top plate, the starve gates
+    tie XMPD left
+    diode XMPD right
+    set pb_x [expr {$right + 1.3}]
+    foreach name {XMC XMR XMPD} {
+        lassign [up $name right] px py
+        wire metal2 0.3 $px $py $px $pb_track
+    }
+    rect metal2 [spot_x XMC right] [expr {$pb_track - 0.15}] $pb_x [expr {$pb_track + 0.15}]
+    # enter XCPB's top plate from the side, so the via pad keeps 1.34 um from its capm
+    lassign [plate XCPB capm] capm_x
+    lassign [plate XCPB top] plate_x
+    set drop_x [expr {$capm_x - 1.6}]
+    via $drop_x $pb_track 2 4
+    wire metal4 0.4 $drop_x $pb_track $drop_x [expr {$cap_top / 2.0}] [expr {$plate_x + 0.5}] \
+        [expr {$cap_top / 2.0}]
+    via $pb_x $pb_track 2 4
+    wire metal4 0.4 $pb_x $pb_track $pb_x [expr {$row + $pb_y}]
+    via $pb_x [expr {$row + $pb_y}] 2 4
+
+    # VREG: pfet diode's ring and source, XCPB's bottom plate, the row's rail, the port
+    lassign [spot XMPD ring_top] - vy
+    set vx [expr {$right + 0.5}]
+    set ry [expr {$row + $pfet_bottom}]
+    via $vx $vy 0 4
+    wire metal4 0.4 $vx $vy $vx $ry
+    via $vx $ry 0 4
+    lassign [spot XMPD ring_bottom] - by
+    set bx [expr {[spot_x XMPD ring_right] - 1.9}]
+    via $bx $by 0 3
+    wire metal3 0.4 $bx $by $bx [expr {$cap_top - 0.5}]
+
+    # VREG port at the top left, beside the level shifter
+    set port_x 0.7
+    via $port_x [expr {$row + $vreg_y}] 1 2
+    wire metal2 0.3 $port_x [expr {$row + $vreg_y}] $port_x [expr {$row + $top}]
+
+    # RO: stage 3's output stub continues in the right dummy, stage 1's input stub in the left one
+    set y [expr {$row + $signal_y}]
+    set track [expr {$row + $track_y}]
+    set left_x $return_x
+    set right_x [expr {$right + $return_x}]
+    rect metal3 $output_x [expr {$y - 0.2}] $width [expr {$y + 0.2}]
+    rect metal3 $right [expr {$y - 0.2}] $right_x [expr {$y + 0.2}]
+    foreach riser [list $left_x $right_x] {
+        via $riser $y 3 4
+        wire metal4 0.4 $riser $y $riser $track
+        via $riser $track 2 4
+    }
+    # the RO port lies under the level shifter's input
+    set ro_x [expr {0.6 * $width}]
+    rect metal2 $ro_x [expr {$track - 0.15}] $width [expr {$track + 0.15}]
+    rect metal2 $right [expr {$track - 0.15}] $right_x [expr {$track + 0.15}]
+
+    # ports and the stage outputs
+    pin VREG metal2 $port_x [expr {$row + $track_y}]
+    pin VSS metal3 0.5 $vss_y
+    pin IU_RING metal2 0.3 $iu_y_port
+    pin RO metal2 [expr {$ro_x + 0.3}] $track
+    label_on N1 metal3 [expr {2.0 * $width - 0.25}] $y
+    label_on N2 metal3 [expr {3.0 * $width - 0.25}] $y
+    mark ring_vreg $port_x [expr {$row + $top}]
+    mark ring_vss 0.5 $vss_y
+    mark ring_iu 0.0 $iu_y_port
+    mark ring_ro [expr {$ro_x + 0.3}] $track
+    mark ring_n1 [expr {2.0 * $width - 0.25}] $y
+}
+
 # ---------------------------------------------------------------- kt_core
 
 # Block origins and the slots kept for the blocks drawn by their own procedures. The PTAT
@@ -1137,7 +1395,7 @@ set floorplan {
     XPTAT  kt_ptat    0.3  39.0
     XRAIL  kt_rail    92.0 79.5
     XLS    kt_lshift  92.0 72.0
-    XRING  kt_ring    88.5 0.3
+    XRING  kt_ring    88.5 18.4
 }
 set slots {
     kt_ptat {0.0 38.5 86.5 126.0}
@@ -1197,6 +1455,22 @@ proc draw_core {} {
     via $vreg_x $well_y 0 2
     wire metal2 0.3 $vreg_x $vreg_y $vreg_x $well_y
 
+    # ring: RO to the level shifter's input, VREG to its rail, VSS to the spine
+    lassign [at XRING ring_ro] rx ry
+    lassign [at XLS ls_ro] lx ly
+    via $lx $ly 1 2
+    wire metal2 0.3 $rx $ry $lx $ry $lx $ly
+    lassign [at XRING ring_vreg] rx ry
+    wire metal2 0.3 $rx $ry $rx $vreg_y $vreg_x $vreg_y
+    lassign [at XRING ring_vss] rx ry
+    wire metal3 0.4 $spine_x $ry $rx $ry
+
+    # IU_RING stub, ending on the PTAT slot's edge for the PTAT's wire
+    lassign [at XRING ring_iu] rx iu_y
+    set iu_x [lindex [dict get $slots kt_ptat] 2]
+    rect metal2 $iu_x [expr {$iu_y - 0.15}] $rx [expr {$iu_y + 0.15}]
+    mark core_iu_ring $iu_x $iu_y
+
     join_ptat
 
     # ports and probed nets
@@ -1212,6 +1486,8 @@ proc draw_core {} {
     label_on NG metal2 {*}[at XSTART start_ng]
     label_on IU_RAIL metal2 {*}[at XRAIL rail_iu]
     label_on xstart_t metal1 {*}[at XSTART start_t]
+    label_on IU_RING metal2 {*}[at XRING ring_iu]
+    label_on xring_n1 metal3 {*}[at XRING ring_n1]
 }
 
 # The PTAT's ports to the start-up, the rail, the ring and the VSS spine. Its wires leave the
