@@ -12,7 +12,7 @@
 * Ip is IU from an lvt nfet copy plus a regular nfet on the same lvt diode gate. Because the
 * nfet_01v8/nfet_01v8_lvt threshold gap falls with T, that regular copy grows about 0.65 %/K. It
 * lifts the slope by about 0.07 %/K at the cost of about 0.7 degC of curvature at 0 degC.
-* Load per stage: a 4.5 x 4.5 um MIM (about 40 fF) and the next stage's gates.
+* Load per stage: a 4 x 4 um MIM (about 32 fF), the next stage's gates and the drawn wiring.
 *
 * Figures: kt_core as committed (rail diodes W 0.6, PG bypass about 2.4 pF, limited kick).
 * `signoff sim signoff/kavel_therm.toml trim --corner tt,ss,ff,sf,fs --samples 0`:
@@ -71,10 +71,11 @@ XIN1 N1 RO S1 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8
 * starve nfet: lvt 16/8 on the narrow diode's gate sinks In, about 1.4 uA at tt (about 70 IU).
 * The fast edge then adds little to the period; with 4/8 (14 IU) the slope drops 0.015 %/K
 XSN1 S1 IU_RING VSS VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=8 as=4.64 ad=4.64 ps=32.58 pd=32.58
-* stage load: a 4.5 x 4.5 um MIM (about 40 fF), linear. It puts f at about 237 kHz at tt, 30 degC,
-* and 175 (ss, 0 degC) to 345 kHz (ff, 85 degC) nominal, so that the mismatch samples' +-30% stay
-* inside 100 to 500 kHz with the drawn wiring added (R14)
-XCL1 N1 VSS sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
+* stage load: a 4 x 4 um MIM (about 32 fF), linear. The drawn wiring adds about 8 fF on N1 and N2
+* and 21 fF on RO (extracted), which the schematic does not carry; with it, f sits near 170 kHz at
+* ss, 0 degC and 330 kHz at ff, 85 degC, so that the mismatch samples' +-30% stay inside 100 to
+* 500 kHz (R14)
+XCL1 N1 VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 *
 * --- stage 2: input N1, output N2
 * starve pfet: as stage 1
@@ -86,7 +87,7 @@ XIN2 N2 N1 S2 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8
 * starve nfet: as stage 1
 XSN2 S2 IU_RING VSS VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=8 as=4.64 ad=4.64 ps=32.58 pd=32.58
 * stage load: as stage 1
-XCL2 N2 VSS sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
+XCL2 N2 VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 *
 * --- stage 3: input N2, output RO
 * starve pfet: as stage 1
@@ -98,5 +99,5 @@ XIN3 RO N2 S3 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8
 * starve nfet: as stage 1
 XSN3 S3 IU_RING VSS VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=8 as=4.64 ad=4.64 ps=32.58 pd=32.58
 * stage load: as stage 1 (kt_lshift's input adds to it)
-XCL3 RO VSS sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
+XCL3 RO VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 .ends kt_ring

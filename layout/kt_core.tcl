@@ -1138,8 +1138,9 @@ proc ring_devices {} {
     set middle [dict get $devices XSN x]
 
     # input pair, its drains' column 0.35 um inside the top plate's right edge
-    set load_x [expr {$width - (4.5 / 2.0 + 0.93)}]
-    set output_x [expr {$load_x + 4.5 / 2.0 - 0.925 - 0.35}]
+    set load 4.0
+    set load_x [expr {$width - ($load / 2.0 + 0.93)}]
+    set output_x [expr {$load_x + $load / 2.0 - 0.925 - 0.35}]
     set input_x [expr {$output_x - 0.75}]
     set y [expr {[spot_y XSN ring_top] + 0.5}]
     device XIN nfet_01v8 4 0.5 $input_x [expr {$y + 4 / 2.0 + 0.785}]
@@ -1150,7 +1151,7 @@ proc ring_devices {} {
 
     # load, its capm 0.4 um above the n-well
     set well_top [expr {[spot_y XSP ring_top] + 0.265}]
-    device XCL cap_mim_m3_1 4.5 4.5 $load_x [expr {$well_top + 0.4 + 4.5 / 2.0}]
+    device XCL cap_mim_m3_1 $load $load $load_x [expr {$well_top + 0.4 + $load / 2.0}]
     lassign [plate XCL bottom] - band_bottom - band_top
     lassign [plate XCL top] - - plate_right
     lassign [plate XCL strip] strip_left
@@ -1536,11 +1537,7 @@ proc join_ptat {} {
     lassign [at XPTAT ptat_iu_ring] ring_x ring_y
     set pin_x [expr {$ring_x - 0.03}]
     set channel_x [expr {$ring_x + 0.37}]
-    if {[dict exists $marks core_iu_ring]} {
-        lassign [dict get $marks core_iu_ring] - stub_y
-    } else {
-        set stub_y [lindex [at XPTAT ptat_vss] 1]
-    }
+    lassign [dict get $marks core_iu_ring] - stub_y
     via $pin_x $ring_y 2 3
     rect metal2 [expr {$pin_x - 0.185}] [expr {$ring_y - 0.185}] [expr {$channel_x + 0.15}] \
         [expr {$ring_y + 0.185}]
