@@ -7,14 +7,14 @@ SIM     := signoff sim $(CONFIG)
 .PHONY: typ sweep-temp ripple test signoff lock clean
 
 # The whole sensor at 27 degC with the counter (d_cosim, WINDOW 8): frequency, core current, count.
-typ: cosim
+typ: cosim layout
 	$(SIM) typ --corner tt
 
 # Frequency at the six temperatures (and 20 degC), the slope s and the trim error, at one corner.
-sweep-temp:
+sweep-temp: layout
 	$(SIM) trim --corner $(CORNER) --samples 0 --at vdd=$(VDD)
 
-ripple:
+ripple: layout
 	$(SIM) ripple --corner tt
 
 # The tests: the RTL bench and the measurement tests, then every sign-off configuration: the DC

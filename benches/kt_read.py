@@ -116,7 +116,7 @@ def slope_per_k(f30, f70):
 
 
 RIPPLE_AFTER = 4           # windows read after the ripple's onset
-STEP_AFTER = 6             # windows read after the supply step: the PTAT loop settles in about 1 ms
+STEP_AFTER = 7             # windows read after the supply step: the PTAT loop settles in about 1.5 ms
 SETTLED_TOL = 1e-4         # a settled window agrees with the next within 0.01%
 
 
@@ -148,7 +148,7 @@ def shift_bench(prefix, start, count, larger_of_both):
 
     Windows 1 and 2 are the two clean (or 1.62 V) windows back to back after settling; they
     must agree within 0.01%. After the change (the step's end, or the ripple's onset) the run
-    reads four (ripple) or six (supply) more windows: the first opens with the change, and the settled one is the first
+    reads four (ripple) or seven (supply) more windows: the first opens with the change, and the settled one is the first
     that agrees with the next within 0.01%. The ripple row holds the larger shift of the two;
     the supply row holds the settled one and prints the first as information.
     """
@@ -225,12 +225,25 @@ def power():
     print(f"power_uw = {p * 1e6:.4f}")
 
 
+def probe(d, name):
+    """An inner net's column: the schematic's hierarchical name, or the extracted core's flat one
+    (signoff writes v(xdut.xstart.t) as v(xdut.xstart_t) when the core is extracted)."""
+    if name in d:
+        return d[name]
+    head, _, tail = name[:-1].partition("(")
+    parts = tail.split(".")
+    flat = f"{head}({parts[0]}.{'_'.join(parts[1:])})"
+    if flat in d:
+        return d[flat]
+    raise NoReading(f"neither {name} nor {flat} was written")
+
+
 KICK_OFF_V = 0.15        # V: kt_startup's kick gate T at most this over a window: kick off (fA)
 
 
 def kick_off(d, a, b):
     """The kick (kt_startup's nfet stack on PG) is off over [a, b]: its gate T stays low (R11)."""
-    t, v = d["time"], d["v(xdut.xstart.t)"]
+    t, v = d["time"], probe(d, "v(xdut.xstart.t)")
     peak = max((x for x, y in zip(v, t) if a <= y <= b), default=None)
     if peak is None:
         raise NoReading("no samples of the kick gate in the settled window")

@@ -4,7 +4,7 @@
 * drain is VDD and whose source is VREG. The follower sits in an isolated p-well (deep n-well in
 * layout) with its body on VREG, so it has no body effect (R2). The follower only sources: VREG
 * relaxes down through its own load (the ring, restoring inverters).
-* Operating point (`signoff sim signoff/kavel_therm.toml oppoint`, ss, sf and fs at 0 degC,
+* Operating point (`signoff sim signoff/kavel_therm_dc.toml oppoint`, ss, sf and fs at 0 degC,
 * 1.62 V): VG 1.374 / 1.246 / 1.404 V, VREG 0.971 / 0.890 / 0.983 V; the IU_RAIL pfet keeps
 * 0.152 / 0.280 / 0.122 V beyond its knee (R2 asks 0.1 V; the fs corner is the tallest).
 .subckt kt_rail VDD VSS IU_RAIL VREG

@@ -14,29 +14,8 @@
 * lifts the slope by about 0.07 %/K at the cost of about 0.7 degC of curvature at 0 degC.
 * Load per stage: a 4 x 4 um MIM (about 32 fF), the next stage's gates and the drawn wiring.
 *
-* Figures: kt_core as committed (rail diodes W 0.6, PG bypass about 2.4 pF, limited kick).
-* `signoff sim signoff/kavel_therm.toml trim --corner tt,ss,ff,sf,fs --samples 0`:
-*   corner     f at 0 / 15 / 30 / 50 / 70 / 85 degC (kHz)        slope (f70-f30)/(40 f50)
-*   tt 1.8 V   230.3 / 246.4 / 262.6 / 285.0 / 308.4 / 326.8       0.4015 %/K
-*   ss 1.62 V  196.9 / 211.4 / 225.8 / 245.7 / 266.8 / 283.0       0.4166 %/K
-*   ff 1.98 V  268.6 / 286.3 / 304.5 / 329.6 / 355.5 / 376.1       0.3868 %/K
-*   sf 1.62 V  246.9 / 267.2 / 288.0 / 315.9 / 344.3 / 366.4       0.4454 %/K
-*   fs 1.62 V  208.6 / 222.0 / 235.6 / 254.1 / 273.3 / 288.3       0.3715 %/K
-*   Error after the 30/70 degC trim, with benches/kt_read.py reading() (linear in f, the count,
-*   plus its fixed curvature term): -1.11 (sf, 0 degC) to +0.32 degC (ff). Linear in f alone it
-*   was up to +2.16 degC (tt, 0 degC); linear in period -11.2 (sf) to -7.2 (ff) degC at 0 degC
-*   (earlier runs, with the rail's W 0.42 diodes: doc/attempts.md, ring attempt 13).
-*   IU's concavity and s = 0.4 %/K make the two forms differ by about 2 s^2 (T-30)(70-T).
-* `signoff sim signoff/kavel_therm.toml supply --corner tt`: shift 0.628 / 0.739 degC at 0 / 85
-*   degC. It is nearly all IU: the core current moves 0.42 / 0.34% (read 200 us after the step,
-*   still settling). VREG moves 2.3 to 2.5 mV; at 0.005 %/mV that is under 0.02% of f.
-* `signoff sim signoff/kavel_therm.toml osc --corner tt`: 230.3 to 326.9 kHz (0..85 degC,
-*   1.62..1.98 V); every corner in the CI run: 196.6 to 376.1 kHz.
-* `signoff sim signoff/kavel_therm.toml power --corner tt`: 0.390 uW for the whole analog core.
-* Off-state current at ff, 85 degC, IU 22.3 nA, VREG 0.875 V (operating point with stage 1
-*   frozen mid-rise: input at VSS, output at 0.2 V): the input nfet 11.6 pA plus its drain
-*   junction 2.0 pA, 0.061% of IU (R6). The input pfet only conducts with its input at VREG,
-*   after the fast edge has ended. It costs static current, not timing.
+* Figures of each row, schematic and extracted, are in README.md (results at tt) and the CI run.
+* Off-state current at ff, 85 degC is the leakage row of signoff/kavel_therm_dc.toml (R6).
 *
 .subckt kt_ring VREG VSS IU_RING RO
 * --- bias: lvt nfet diode on IU_RING; lvt and regular nfet copies into the lvt pfet diode PB

@@ -16,73 +16,89 @@ two-point trim at 30 and 70 degC maps the count to temperature. It is specified 
 
 | block | file | what it is |
 |---|---|---|
-| kt_ptat | `design/kt_ptat.sp` | PTAT unit current IU (about 20 nA): two cascoded nfet_01v8 self-cascode pairs, the VY-to-VX copy, a self-biased cascoded pfet_01v8 mirror |
+| kt_ptat | `design/kt_ptat.sp` | PTAT unit current IU (about 20 nA): two cascoded nfet_01v8 self-cascode pairs, the VY-to-VX copy (four series units a side), a self-biased cascoded pfet_01v8 mirror |
 | kt_startup | `design/kt_startup.sp` | stateless, level-sensitive start-up: a current-limited nfet kick (about 3.4 nA) on PG while the core's own current is low |
-| kt_rail | `design/kt_rail.sp` | VREG near 1.0 V: two nfet diodes on IU set the gate of an nfet_01v8_lvt follower (body on VREG), MIM decoupling |
+| kt_rail | `design/kt_rail.sp` | VREG near 0.92 V: two nfet diodes on IU set the gate of an nfet_01v8_lvt follower (body on VREG, deep n-well), MIM decoupling |
 | kt_ring | `design/kt_ring.sp` | three current-comparator stages: each output rises at Ip/C to the next stage's nfet threshold at Ip (CTAT), which sets the period |
 | kt_lshift | `design/kt_lshift.sp` | restoring inverters on VREG, a cross-coupled level shifter to VDD, an output inverter |
-| kt_core | `design/kt_core.sp` | the five blocks joined, with estimated wire loads until drawn |
+| kt_core | `design/kt_core.sp`, `layout/kt_core.tcl` | the five blocks joined; drawn by one Magic Tcl script from the kit's device generators (17,077 um2) |
 | kt_ctrl | `rtl/kt_ctrl.sv` | conversion control: START edge, window of WINDOW CLK32K cycles, 12-bit saturating ring counter, DONE |
+
+![kt_core layout](doc/kt_core_layout.png)
+
+The core is drawn block by block: the PTAT source with its PG bypass along the top edge, the
+start-up below it, the rail's follower in its deep n-well, and the ring's three stages drawn once
+and placed three times between dummy stages. The MIMs sit in fields with only metal2 and above
+beneath them. `make layout` writes `build/layout/kt_core.gds`, `make extract` the extracted
+netlist, and `make capm` runs the capm rules of the kit's full KLayout deck on the GDS.
 
 ## Set-up
 
-The project needs ngspice 45, Verilator, Icarus Verilog, the SKY130 kit under `PDK_ROOT`, and
-**signoff**, the sign-off tool that judges every row of the specification (`signoff/kavel_therm.toml`,
-which includes the locked limits `signoff/kavel_therm.limits.toml`). The last line of
-`signoff run` is the verdict: only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all that
-failed is on the pending list, `signoff/pending`.
+The project needs ngspice 45, Verilator, Icarus Verilog, Magic, Netgen, KLayout, the SKY130 kit
+under `PDK_ROOT`, and **signoff**, the sign-off tool that judges every row of the specification.
+The last line of `signoff run` is the verdict: only **SIGNOFF PASS** is signed off; SIGNOFF OPEN
+means that all that failed is on the pending list, `signoff/pending`.
 
-    make typ     # the whole sensor at 27 degC (kt_core + kt_ctrl in d_cosim): frequency, core current, count
-    make test    # the RTL bench of kt_ctrl, then signoff run signoff/kavel_therm.toml
+    make typ     # the whole sensor at 27 degC (extracted kt_core + kt_ctrl in d_cosim): frequency, core current, count
+    make test    # the RTL bench, the measurement tests, then signoff run on the three configurations
+
+| configuration | kind | what it judges |
+|---|---|---|
+| `signoff/kavel_therm.toml` | models | every row of the specification (locked limits `signoff/kavel_therm.limits.toml`) on the extracted core |
+| `signoff/kavel_therm_dc.toml` | models | the DC rows (headroom, leakage, level-shifter ratio) on the schematic, since a capacitance-only extraction moves no DC operating point and renumbers the devices |
+| `signoff/kt_core.toml` | analog | DRC, LVS and extraction of the drawn core, its ring frequency, the capm rules, and the layout fault |
 
 Also: `make sweep-temp CORNER=ss VDD=1.62` (frequency at the six temperatures and 20 degC, the
 slope s and the trim errors at one corner), `make ripple`, `make signoff`. CI is `.ci/run`.
 
 ## Results at tt
 
-First cut, on the schematic with estimated wire loads (the core is not drawn yet), nominal
-(no mismatch) unless a figure says 'over 30 mismatch samples'. Each figure names the run that made it; all at the tt corner (1.8 V, 27 degC unless the row sets
-its own temperature or supply).
+Each row at tt (1.8 V, 27 degC unless the row sets its own temperature or supply), nominal, on
+the schematic (`signoff sim signoff/kavel_therm.toml BENCH --corner tt --samples 0 --schematic`)
+and on the extracted core (the same without `--schematic`). The other corners and the mismatch
+samples are in the CI run's report (`build/signoff/kavel_therm/report.json`).
 
-| row | figure at tt | limit | run (all at the tt corner) |
+| row | schematic | extracted | limit |
 |---|---|---|---|
-| typ_frequency (own row) | 258.96 kHz | 100 to 500 kHz | `make typ` = `signoff sim signoff/kavel_therm.toml typ --corner tt` |
-| core current, VREG (typ bench) | 101.23 nA from VDDB; VREG 0.9226 V | - | `make typ` |
-| typ_count_error / count_error | count 63 over the 8-cycle window; error -0.22 counts | +-1 count | `make typ` (the count bench is the same deck) |
-| ring_frequency | 230.31 to 326.87 kHz over 0 to 85 degC and 1.62 to 1.98 V | 100 to 500 kHz | `signoff sim signoff/kavel_therm.toml osc --corner tt` |
-| slope s (stretch) | 0.4015 %/K nominal; 0.3215 to 0.4861 (16 of 30 below 0.4) over 30 mismatch samples | >= 0.4 %/K | `make sweep-temp` (`trim --corner tt --samples 0`); `signoff sim signoff/kavel_therm.toml trim --corner tt` |
-| trim_error | -0.03 to +0.28 degC nominal; -1.08 to +1.08 degC over 30 mismatch samples | +-2.5 degC | the same two trim runs |
-| trim_error_20_70 (stretch) | -0.03 to +0.16 degC nominal; -0.35 to +0.39 degC over 30 samples | +-1.0 degC | the same two trim runs |
-| one_point_error (stretch) | 0 to +2.18 degC nominal; -7.41 to +11.75 degC (63 of 180 readings outside) over 30 samples | +-3.0 degC | the same two trim runs |
-| supply_shift | +0.628 degC at 0 degC, +0.739 at 85 degC (core current +0.42% and +0.34%) | +-1.0 degC | `signoff sim signoff/kavel_therm.toml supply --corner tt` |
-| ripple_shift | +0.410 degC (core current -0.025%, VREG +0.17 mV) | +-0.5 degC | `make ripple` = `signoff sim signoff/kavel_therm.toml ripple --corner tt` |
-| ripple_zero (own row) | -0.0001 degC at 0 mVpp | +-0.05 degC | `make ripple` |
-| analog_power | 0.390 uW (I(VDDB) 101.2 nA, I(VDD) 115.6 nA, at 259.3 kHz) | <= 0.8 uW | `signoff sim signoff/kavel_therm.toml power --corner tt` |
-| startup_time | 1001.1 us at 0 degC, 742.9 us at 85 degC | <= 2000 us | `signoff sim signoff/kavel_therm.toml startup --corner tt` |
-| brownout_time (own row) | 603.2 us at 0 degC, 507.3 us at 85 degC | <= 2000 us | `signoff sim signoff/kavel_therm.toml brownout --corner tt` |
-| headroom (own row; cold corners only) | 0.1033 V (sf, 0 degC, 1.62 V; not run at tt) | >= 0.1 V | `signoff sim signoff/kavel_therm.toml oppoint --corner ss,sf,fs` |
-| rtl_failures (own row) | 0 | 0 | `make rtl-test` |
-| model_error | no figure: the model is not built (pending) | +-0.5% | - |
+| typ_frequency (own row) | 273.72 kHz | 226.49 kHz | 100 to 500 kHz |
+| main_function_typ, count_error | count 67, error +0.17 | count 55, error -0.30 | +-1 count |
+| ring_frequency (0 to 85 degC, 1.62 to 1.98 V) | 243.65 to 344.86 kHz | 201.13 to 286.47 kHz | 100 to 500 kHz |
+| supply_shift (settled window; 0 / 85 degC) | +0.183 / +0.224 degC | +0.219 degC at 0 degC | +-1.0 degC |
+| ripple_shift (first / settled window) | +0.218 / +0.226 degC | +0.299 / +0.419 degC | +-0.5 degC |
+| analog_power | 0.387 uW | 0.402 uW | <= 0.8 uW |
+| startup_time (0 / 85 degC) | 1081.6 / 792.6 us | 1186.0 / 875.9 us | <= 2000 us |
+| brownout_time (own row, 0 degC) | 636.5 us | 710.5 us | <= 2000 us |
+| headroom (own row, schematic only; ss, sf, fs, ff) | 0.1134 V least (ff) | - | >= 0.1 V |
+| lshift_ratio (own row, fs, 1.98 V, 0 degC) | 3.82 | - | >= 2 |
+| leakage (own row, ff, 85 degC) | 0.2018% of IU | - | <= 0.08% (pending) |
+| core area | - | 17,077 um2 | 0.02 mm2 aimed at, 0.025 at most |
+| model_error | not built (pending) | | +-0.5% |
 
-The slope s is 0.4015 (tt), 0.4166 (ss), 0.3868 (ff), 0.4454 (sf) and 0.3715 (fs) %/K,
-nominal (`signoff sim signoff/kavel_therm.toml trim --corner tt,ss,ff,sf,fs --samples 0`).
+Over 30 mismatch samples on the extracted core (`signoff sim signoff/kavel_therm.toml trim
+--corner sf,ff`), the trim error is -1.70 to +1.56 degC at sf and ff, f at 85 degC reaches at
+most 430.5 kHz at ff, and f at 0 degC is at least 160.3 kHz at sf.
+
+The supply figure is the first window after the 1.62 to 1.98 V step that agrees with the next
+within 0.01%; the PTAT loop settles with a time constant of about 200 us, so the first window
+after the step reads +1.15 degC (schematic) and +3.85 degC (extracted), printed as information.
+On the extracted core a 12 fF coupling from NG's wire to VDDB carries part of the ripple into
+the PTAT loop; moved to VSS in a diagnostic run it took the extracted tt figure from 0.419 to
+0.289 degC (`doc/design_review.rst`, R13).
 
 The reading. Count N over the window at 30 and 70 degC (N30, N70) is the per-part two-point trim;
 a count N then reads T = 30 + 40 x + K x (1 - x) degC, with x = (N - N30)/(N70 - N30) and the
-fixed design constant K = 1.5 degC, the same for every part. K takes out the bow that the ring
-and IU leave in a reading linear in N (docs/attempts.md, trim_error).
-
-The supply figures are read from a window that starts 200 us after the step. The core current is
-then still settling towards its new value from above (time constant about 100 us, estimated from
-50 us means of I(VDDB) in the tt, 0 degC supply run, with PG bypassed by about 2.4 pF), so they are larger than the settled shift.
+fixed design constant K = 1.5 degC, the same for every part.
 
 What is not met or not built yet is in `signoff/pending`; the attempts at unmet rows are in
-`docs/attempts.md`, the design failures in `docs/failures.md`, and the design review's findings,
-each with the run that shows it gone, in `docs/review.md`.
+`doc/attempts.md`, the design failures in `doc/failures.md`, the crossing-corner runs in
+`doc/crossings.md`, and the design review's findings, each with the run that covers it, in
+`doc/design_review.rst`.
 
 ## Layout of the repository
 
 `design/` one block a file; `rtl/` the logic and its bench; `benches/` one ngspice deck a bench,
 and `benches/kt_read.py`, which turns each run's waveforms into figures; `signoff/` the
 configuration, the locked limits' copy and `pending`; `tests/faults/` the planted faults (patches
-that signoff applies to a copy); `docs/` the review table, the attempts and the failure notes.
+that signoff applies to a copy); `layout/` the Magic script, the capm check and the plot script;
+`tests/` the measurement tests and their cases; `doc/` the review table, the attempts, the crossing
+table and the failure notes.

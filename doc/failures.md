@@ -187,7 +187,7 @@ over 8 samples). The ring keeps its bias devices; its load grew to 4.5 x 4.5 um 
 ## kt_rail
 - **The IU_RAIL pfet 6 mV short of its headroom at fs.** With W 0.42 diodes VG sat at 1.432 V at
   fs, 0 degC, 1.62 V, leaving the IU_RAIL pfet 0.094 V beyond its knee against 0.1
-  (`signoff sim signoff/kavel_therm.toml oppoint`). Fix: W 0.6 diodes; VG 1.404 V, margin 0.122 V.
+  (`signoff sim signoff/kavel_therm_dc.toml oppoint`). Fix: W 0.6 diodes; VG 1.404 V, margin 0.122 V.
 
 ## Benches
 - **wrdata file names.** `wrdata $name.txt` in a control loop parsed as the variable `name.txt`
@@ -200,7 +200,8 @@ over 8 samples). The ring keeps its bias devices; its load grew to 4.5 x 4.5 um 
 - **The supply bench's settled window never settled in four windows.** After the 1.62 to 1.98 V
   step the ring relaxes from +0.78% with a time constant of about 200 us (the PTAT loop), so the
   third and fourth windows still differed by 0.021% at tt, 0 degC, and the bench printed no
-  figure. Fix: six windows after the step; the fourth agrees with the fifth.
+  figure. Fix: seven windows after the step. On the extracted core at tt, 85 degC the fifth and
+  sixth windows still differed by 0.0102%, so six were not enough either.
 
 ## kt_ctrl
 - The notes of the first RTL cut (a START handshake lock-up, the acknowledge level, the name of
