@@ -21,6 +21,9 @@ ripple: layout
 # rows on the schematic, the drawn core alone (DRC, LVS, extraction), then every row on the
 # extracted core. Each signoff run's last line is its verdict.
 test: rtl-test cosim layout
+	python3 layout/capm_check.py build/layout/kt_core.gds > build/layout/capm.txt
+	cat build/layout/capm.txt
+	grep -qx 'capm_violations = 0' build/layout/capm.txt
 	signoff run signoff/kavel_therm_dc.toml
 	signoff run signoff/kt_core.toml
 	signoff run $(CONFIG)

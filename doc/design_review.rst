@@ -149,7 +149,9 @@ Attempts at rows that are still unmet are in ``doc/attempts.md``, and design fai
      - high
      - A MIM field with only metal2 and above beneath.
      - Row capm_violations in ``signoff/kt_core.toml`` (``layout/capm_check.py``, the full deck's
-       capm rules): 0 on the core; 50 on a scratch MIM drawn over an nfet.
+       capm rules): 0 on the core; 50 on a scratch MIM drawn over an nfet. signoff takes a command
+       bench's figure only from a netlist, so the row stands on the pending list with a tool
+       reason, and ``make test`` runs the check itself and fails on any violation.
    * - R20
      - Benches that read device parameters cannot run on the extracted core.
      - medium

@@ -46,7 +46,7 @@ means that all that failed is on the pending list, `signoff/pending`.
 |---|---|---|
 | `signoff/kavel_therm.toml` | models | every row of the specification (locked limits `signoff/kavel_therm.limits.toml`) on the extracted core |
 | `signoff/kavel_therm_dc.toml` | models | the DC rows (headroom, leakage, level-shifter ratio) on the schematic, since a capacitance-only extraction moves no DC operating point and renumbers the devices |
-| `signoff/kt_core.toml` | analog | DRC, LVS and extraction of the drawn core, its ring frequency, the capm rules, and the layout fault |
+| `signoff/kt_core.toml` | analog | DRC, LVS and extraction of the drawn core, its ring frequency and the layout fault; its capm row is pending with a tool reason, and `make test` runs `layout/capm_check.py` itself |
 
 Also: `make sweep-temp CORNER=ss VDD=1.62` (frequency at the six temperatures and 20 degC, the
 slope s and the trim errors at one corner), `make ripple`, `make signoff`. CI is `.ci/run`.
