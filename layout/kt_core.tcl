@@ -138,18 +138,21 @@ proc tie {name side} {
     via $ring_x $y 0 1
 }
 
-# A metal1 rail along the top or bottom row of the rings of the listed devices.
-proc rail {row args} {
+# A metal1 rail along the top or bottom row of the rings of the listed devices; lookup gives
+# their terminal spots (spot, or ptat_spot for turned devices).
+proc rail_on {lookup row args} {
     set xs {}
     foreach name $args {
-        lassign [spot $name ring_$row] x y
-        lappend xs [spot_x $name ring_left] [spot_x $name ring_right]
+        lassign [$lookup $name ring_$row] x y
+        lappend xs [lindex [$lookup $name ring_left] 0] [lindex [$lookup $name ring_right] 0]
         via $x $y 0 1
     }
     set xs [lsort -real $xs]
     rect metal1 [lindex $xs 0] [expr {$y - 0.145}] [lindex $xs end] [expr {$y + 0.145}]
     return $y
 }
+
+proc rail {row args} {return [rail_on spot $row {*}$args]}
 
 # Vias up from a terminal; a source or drain can move its via outwards on metal1.
 proc up {name where {to 2} {shift 0}} {
@@ -798,19 +801,6 @@ proc ptat_diode {name side gate} {
     rect metal1 $inner [expr {$y + $sign * 0.115}] $outer [expr {$y - $sign * 0.45}]
 }
 
-# A metal1 rail on the top or bottom ring line of turned devices in one row.
-proc ptat_rail {side args} {
-    set xs {}
-    foreach name $args {
-        lassign [ptat_spot $name ring_$side] x y
-        lappend xs [ptat_x $name ring_left] [ptat_x $name ring_right]
-        via $x $y 0 1
-    }
-    set xs [lsort -real $xs]
-    rect metal1 [lindex $xs 0] [expr {$y - 0.145}] [lindex $xs end] [expr {$y + 0.145}]
-    return $y
-}
-
 # Tie the gate of an unturned device to its ring, above or below.
 proc ptat_gate_ground {name side} {
     lassign [spot $name $side] x y
@@ -865,7 +855,7 @@ proc draw_ptat {} {
     ptat_dummy XDN2 right bottom
     ptat_gate_bar XNCY XNCX $y1
     set right [expr {$copy_end + 4.09 + 9.43}]
-    set vss [ptat_rail bottom XDN1 XNCY XNCX XDN2]
+    set vss [rail_on ptat_spot bottom XDN1 XNCY XNCX XDN2]
     rect metal1 0.0 [expr {$vss - 0.145}] $right [expr {$vss + 0.145}]
 
     # mirror and its cascodes
@@ -894,7 +884,7 @@ proc draw_ptat {} {
     ptat_dummy XDK2 right bottom
     ptat_dummy XDK3 left top
     ptat_dummy XDK4 right top
-    set vddb [ptat_rail top {*}[lreplace $mirror 5 5]]
+    set vddb [rail_on ptat_spot top {*}[lreplace $mirror 5 5]]
     foreach name [lrange $mirror 1 end-1] {
         lassign [ptat_spot $name top] sx sy
         rect metal1 [expr {$sx - 0.145}] $sy [expr {$sx + 0.145}] $vddb
