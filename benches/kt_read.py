@@ -23,7 +23,7 @@ T32 = 1.0 / 32768         # s: one cycle of the 32.768 kHz clock
 WINDOW = 8 * T32          # s: the transistor runs' window, 244.14 us
 SETTLE = 30e-6            # s: settling before the first window
 RIPPLE_ON = 518.3e-6      # s: the ripple's amplitude steps up (benches/ripple.sp)
-STEP_END = 528.3e-6       # s: the end of the 10 us supply step (benches/supply.sp)
+STEP_END = 772.5e-6       # s: the end of the 10 us supply step (benches/supply.sp)
 TRIM_TEMPS = (0, 15, 20, 30, 50, 70, 85)
 ROW_TEMPS = (0, 15, 30, 50, 70, 85)
 # One-point trim (stretch row): the offset read at 50 degC, the slope held at its typical design
@@ -115,7 +115,10 @@ def slope_per_k(f30, f70):
     return s
 
 
+RIPPLE_BEFORE = 2          # clean windows before the ripple's onset
 RIPPLE_AFTER = 4           # windows read after the ripple's onset
+STEP_BEFORE = 3            # windows at 1.62 V before the step: at ff, 85 degC the core is still
+                           # settling in the second window after its operating point
 STEP_AFTER = 7             # windows read after the supply step: the PTAT loop settles in about 1.5 ms
 SETTLED_TOL = 1e-4         # a settled window agrees with the next within 0.01%
 
@@ -143,25 +146,27 @@ def worst_abs(values):
     return worst
 
 
-def shift_bench(prefix, start, count, larger_of_both):
+def shift_bench(prefix, before, start, count, larger_of_both):
     """supply and ripple: the shift of the reading between two windows, in degC.
 
-    Windows 1 and 2 are the two clean (or 1.62 V) windows back to back after settling; they
-    must agree within 0.01%. After the change (the step's end, or the ripple's onset) the run
-    reads four (ripple) or seven (supply) more windows: the first opens with the change, and the settled one is the first
-    that agrees with the next within 0.01%. The ripple row holds the larger shift of the two;
-    the supply row holds the settled one and prints the first as information.
+    The run reads `before` windows back to back after settling, at the clean (or 1.62 V)
+    supply; the last of them is the reference, and it must agree with the one before it within
+    0.01%. After the change (the step's end, or the ripple's onset) the run reads four (ripple)
+    or seven (supply) more windows: the first opens with the change, and the settled one is the
+    first that agrees with the next within 0.01%. The ripple row holds the larger shift of the
+    two; the supply row holds the settled one and prints the first as information.
     """
     s = slope_per_k(window_f("slope_30", SETTLE, SETTLE + WINDOW, "slope at 30 degC"),
                     window_f("slope_70", SETTLE, SETTLE + WINDOW, "slope at 70 degC"))
     d = load(f"{prefix}.txt")
     t, osc = d["time"], d["v(osc)"]
-    w1, w2 = SETTLE, SETTLE + WINDOW
-    f1 = freq(t, osc, w1, w1 + WINDOW, "window 1")
-    f2 = freq(t, osc, w2, w2 + WINDOW, "window 2")
+    w1, w2 = SETTLE + (before - 2) * WINDOW, SETTLE + (before - 1) * WINDOW
+    f1 = freq(t, osc, w1, w1 + WINDOW, f"window {before - 1}")
+    f2 = freq(t, osc, w2, w2 + WINDOW, f"window {before}")
     if abs(f2 / f1 - 1) > SETTLED_TOL:
-        raise NoReading(f"the two first windows differ by {abs(f2 / f1 - 1) * 100:.4f}%: not settled")
-    i2 = core_current(d, w2, w2 + WINDOW, "window 2")
+        raise NoReading(f"the last two windows before the change differ by "
+                        f"{abs(f2 / f1 - 1) * 100:.4f}%: not settled")
+    i2 = core_current(d, w2, w2 + WINDOW, f"window {before}")
     fa = freq(t, osc, start, start + WINDOW, "first window after the change")
     a3, b3, f3 = settled_window(t, osc, start, count)
     i3 = core_current(d, a3, b3, "settled window")
@@ -578,8 +583,8 @@ LEAK_OFF = ("xdut.xstart.xmk", "xdut.xstart.xma", "xdut.xring.xin1")
 
 BENCHES = {"oppoint": oppoint, "typ": typ, "osc": osc, "trim": trim, "power": power, "startup": startup, "brownout": brownout,
            "lshift": lshift, "leakage": leakage,
-           "supply": lambda: shift_bench("step", STEP_END, STEP_AFTER, False),
-           "ripple": lambda: shift_bench("ripple", RIPPLE_ON, RIPPLE_AFTER, True)}
+           "supply": lambda: shift_bench("step", STEP_BEFORE, STEP_END, STEP_AFTER, False),
+           "ripple": lambda: shift_bench("ripple", RIPPLE_BEFORE, RIPPLE_ON, RIPPLE_AFTER, True)}
 
 if __name__ == "__main__":
     os.chdir(os.environ.get("SIGNOFF_DIR", "."))

@@ -533,12 +533,13 @@ def lshift_smaller_side_either_order():
 
 @test
 def supply_bench_unsettled_windows_either_order():
-    # windows 1 and 2 differ by 0.02%, the faster first or second; equal, they read no shift
+    # the last two windows before the step differ by 0.02%, the faster first or second; equal,
+    # they read no shift
     with tempfile.TemporaryDirectory() as folder:
         for temp in (30, 70):
             waves.write(os.path.join(folder, f"slope_{temp}"), 274.2e-6,
                         {"v(osc)": ring(trim_f(temp)), "i(vmb)": constant(ICORE)})
-        edge = kt.SETTLE + kt.WINDOW
+        edge = kt.SETTLE + (kt.STEP_BEFORE - 1) * kt.WINDOW
         for first, second in ((250e3, 250.05e3), (250.05e3, 250e3), (250e3, 250e3)):
             starts = periodic(first, 1e-6, edge) + periodic(second, edge + 0.5 / second, 3.2e-3)
             waves.write(os.path.join(folder, "step.txt"), 3.2e-3,
@@ -548,6 +549,14 @@ def supply_bench_unsettled_windows_either_order():
                 expect_figures("supply", folder, {"shift_c": 0.0})
             else:
                 expect_no_figure("supply", folder, "not settled")
+
+        # a first window still settling is not the reference: windows 2 and 3 agree
+        edge = kt.SETTLE + kt.WINDOW
+        starts = periodic(249e3, 1e-6, edge) + periodic(250e3, edge + 0.5 / 250e3, 3.2e-3)
+        waves.write(os.path.join(folder, "step.txt"), 3.2e-3,
+                    {"v(osc)": pulses(starts, 1e-6), "v(vreg)": constant(VREG),
+                     "i(vmb)": constant(ICORE)})
+        expect_figures("supply", folder, {"shift_c": 0.0})
 
 
 def main():

@@ -63,7 +63,7 @@ samples are in the CI run's report (`build/signoff/kavel_therm/report.json`).
 | typ_frequency (own row) | 273.72 kHz | 226.49 kHz | 100 to 500 kHz |
 | main_function_typ, count_error | count 67, error +0.17 | count 55, error -0.30 | +-1 count |
 | ring_frequency (0 to 85 degC, 1.62 to 1.98 V) | 243.65 to 344.86 kHz | 201.13 to 286.47 kHz | 100 to 500 kHz |
-| supply_shift (settled window; 0 / 85 degC) | +0.183 / +0.224 degC | +0.219 degC at 0 degC; +0.194 to +0.393 over the corners, none at ff 85 degC (pending) | +-1.0 degC |
+| supply_shift (settled window; 0 / 85 degC) | +0.183 / +0.224 degC | +0.219 degC at 0 degC; +0.292 degC at ff, 85 degC (`--corner ff --at temp=85`) | +-1.0 degC |
 | ripple_shift (first / settled window) | +0.218 / +0.226 degC | +0.299 / +0.419 degC | +-0.5 degC |
 | analog_power | 0.387 uW | 0.402 uW | <= 0.8 uW |
 | startup_time (0 / 85 degC) | 1081.6 / 792.6 us | 1186.0 / 875.9 us | <= 2000 us |

@@ -202,6 +202,10 @@ over 8 samples). The ring keeps its bias devices; its load grew to 4.5 x 4.5 um 
   third and fourth windows still differed by 0.021% at tt, 0 degC, and the bench printed no
   figure. Fix: seven windows after the step. On the extracted core at tt, 85 degC the fifth and
   sixth windows still differed by 0.0102%, so six were not enough either.
+- **No reference window before the step at ff, 85 degC.** On the extracted core the two windows
+  at 1.62 V that open 30 us after the operating point differed by 0.0113%: at that corner the
+  core is still settling there, so the bench printed no figure. Fix: three windows at 1.62 V,
+  the last two of which must agree, and the step 244 us later.
 
 ## kt_ctrl
 - The notes of the first RTL cut (a START handshake lock-up, the acknowledge level, the name of
