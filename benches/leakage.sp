@@ -20,10 +20,14 @@ VN1 xdut.xring.n1 0 0.2
 .control
 save i(vmb) v(vreg) v(xdut.pg) v(xdut.xptat.vx) v(xdut.xptat.vy) v(xdut.xring.n1) v(xdut.xstart.t)
 + @m.xdut.xptat.xp1a.msky130_fd_pr__pfet_01v8[id] @m.xdut.xptat.xp1b.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xptat.xncx.msky130_fd_pr__nfet_01v8_lvt[ibd] @m.xdut.xptat.xncx.msky130_fd_pr__nfet_01v8_lvt[igidl]
-+ @m.xdut.xptat.xncx.msky130_fd_pr__nfet_01v8_lvt[isub]
-+ @m.xdut.xptat.xc5.msky130_fd_pr__pfet_01v8_lvt[ibd] @m.xdut.xptat.xc5.msky130_fd_pr__pfet_01v8_lvt[igidl]
-+ @m.xdut.xptat.xc5.msky130_fd_pr__pfet_01v8_lvt[isub]
++ @m.xdut.xptat.xncxa.msky130_fd_pr__nfet_01v8_lvt[ibd] @m.xdut.xptat.xncxa.msky130_fd_pr__nfet_01v8_lvt[igidl]
++ @m.xdut.xptat.xncxb.msky130_fd_pr__nfet_01v8_lvt[ibd] @m.xdut.xptat.xncxb.msky130_fd_pr__nfet_01v8_lvt[igidl]
++ @m.xdut.xptat.xncxa.msky130_fd_pr__nfet_01v8_lvt[isub]
++ @m.xdut.xptat.xncxb.msky130_fd_pr__nfet_01v8_lvt[isub]
++ @m.xdut.xptat.xc5a.msky130_fd_pr__pfet_01v8_lvt[ibd] @m.xdut.xptat.xc5a.msky130_fd_pr__pfet_01v8_lvt[igidl]
++ @m.xdut.xptat.xc5b.msky130_fd_pr__pfet_01v8_lvt[ibd] @m.xdut.xptat.xc5b.msky130_fd_pr__pfet_01v8_lvt[igidl]
++ @m.xdut.xptat.xc5a.msky130_fd_pr__pfet_01v8_lvt[isub]
++ @m.xdut.xptat.xc5b.msky130_fd_pr__pfet_01v8_lvt[isub]
 + @m.xdut.xstart.xmk.msky130_fd_pr__nfet_01v8[id] @m.xdut.xstart.xmk.msky130_fd_pr__nfet_01v8[ibd]
 + @m.xdut.xstart.xmk.msky130_fd_pr__nfet_01v8[igidl] @m.xdut.xstart.xmk.msky130_fd_pr__nfet_01v8[isub]
 + @m.xdut.xstart.xma.msky130_fd_pr__pfet_01v8[id] @m.xdut.xstart.xma.msky130_fd_pr__pfet_01v8[ibs]

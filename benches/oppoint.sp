@@ -23,7 +23,7 @@ save v(osc) v(vreg) v(xdut.iu_rail) v(xdut.xring.n1) i(vmb)
 + @m.xdut.xptat.xp6.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xptat.xp6.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xdut.xptat.xc1a.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xptat.xc1a.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 + @m.xdut.xptat.xc2a.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xptat.xc2a.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xdut.xptat.xc3.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xptat.xc3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xdut.xptat.xc3a.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xptat.xc3a.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 + @m.xdut.xptat.xc4a.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xptat.xc4a.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 + @m.xdut.xptat.xmcx1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xptat.xmcx1.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xptat.xmcx2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xptat.xmcx2.msky130_fd_pr__nfet_01v8[vdsat]
@@ -33,8 +33,8 @@ save v(osc) v(vreg) v(xdut.iu_rail) v(xdut.xring.n1) i(vmb)
 + @m.xdut.xptat.xmcy2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xptat.xmcy2.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xptat.xmcy3.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xptat.xmcy3.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xptat.xmcy4.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xptat.xmcy4.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xptat.xncx.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xptat.xncx.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-+ @m.xdut.xptat.xncy.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xptat.xncy.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xdut.xptat.xncxa.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xptat.xncxa.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xdut.xptat.xncya.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xptat.xncya.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 + @m.xdut.xrail.xf.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xrail.xf.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 + @m.xdut.xring.xmc.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xring.xmc.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 + @m.xdut.xring.xmr.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xring.xmr.msky130_fd_pr__nfet_01v8[vdsat]

@@ -57,9 +57,12 @@ XMCX4 MCX3 NC VX VSS sky130_fd_pr__nfet_01v8 W=3.13 L=20 as=0.9077 ad=0.9077 ps=
 * copy cascodes, nfet_01v8_lvt W 10 L 5, gates on NG: DX = DY = NG - Vgs(lvt). W/L 2 (W 16 L 16
 * before) lowers their Vgs, so the copy keeps about 0.22 V of Vds at the cold corners and MCX's Vds
 * no longer follows PG (without cascodes DIBL on MCX moved VX by 1.2 mV and IU by 10% over 1.62-1.98 V).
-* W 10 rather than 20 cuts XNCX's drain junction on PG (leakage, R6); W 5 L 2.5 left the copy 0.103 V
-XNCY NC NG DY VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=5 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ copy Y cascode
-XNCX PG NG DX VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=5 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ copy X cascode: drives PG, matched to XNCY
+* W 10 rather than 20 cuts XNCX's drain junction on PG (leakage, R6); W 5 L 2.5 left the copy 0.103 V.
+* Each is drawn as two W 5 halves in one row, XNCYa XNCXa XNCXb XNCYb, so the pair is common-centroid.
+XNCYa NC NG DY VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=5 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ copy Y cascode, half of W 10: split for common-centroid matching
+XNCYb NC NG DY VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=5 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ copy Y cascode, other half
+XNCXa PG NG DX VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=5 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ copy X cascode, half of W 10: drives PG, matched to XNCY, split likewise
+XNCXb PG NG DX VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=5 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ copy X cascode, other half
 
 * ---- pfet_01v8 mirror units: W 2 L 20 (bin W[1,3) L[8,20]), 40 um2: sigma(Vth) 0.9 mV; the copy's
 * offset is mostly the P3/P5 current ratio (nUT x dI/I), so area here buys copy accuracy (R7)
@@ -75,13 +78,16 @@ XP4b PXR PG VDDB VDDB sky130_fd_pr__pfet_01v8 W=2 L=20 as=0.58 ad=0.58 ps=4.58 p
 XP6  IU_RAIL PG VDDB VDDB sky130_fd_pr__pfet_01v8 W=3 L=12 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ rail source: no cascode, Vsd >= 0.17 V with the pin at 1.45 V
 
 * ---- pfet_01v8_lvt cascodes W 2.8 L 4, gates on PG (self-biased cascode): each unit then has
-* Vsd = Vsg(pfet_01v8) - Vsg(pfet_01v8_lvt) ~ 0.35 V, the threshold gap; L 4 for low DIBL
+* Vsd = Vsg(pfet_01v8) - Vsg(pfet_01v8_lvt) ~ 0.35 V, the threshold gap; L 4 for low DIBL.
+* XC3 and XC5 are W 1.4 halves, drawn XC3a XC5a XC5b XC3b between the XC4 pair.
 XC1a NG  PG  PXA VDDB sky130_fd_pr__pfet_01v8_lvt W=2.8 L=4 as=0.812 ad=0.812 ps=6.18 pd=6.18 $ pair A cascode 1 of 2
 XC1b NG  PG  PXA VDDB sky130_fd_pr__pfet_01v8_lvt W=2.8 L=4 as=0.812 ad=0.812 ps=6.18 pd=6.18 $ pair A cascode 2 of 2
 XC2a NB  PG  PXB VDDB sky130_fd_pr__pfet_01v8_lvt W=2.8 L=4 as=0.812 ad=0.812 ps=6.18 pd=6.18 $ pair B cascode 1 of 2
 XC2b NB  PG  PXB VDDB sky130_fd_pr__pfet_01v8_lvt W=2.8 L=4 as=0.812 ad=0.812 ps=6.18 pd=6.18 $ pair B cascode 2 of 2
-XC3  NC  PG  PXY VDDB sky130_fd_pr__pfet_01v8_lvt W=2.8 L=4 as=0.812 ad=0.812 ps=6.18 pd=6.18 $ copy Y cascode
-XC5  PG  PG  PX5 VDDB sky130_fd_pr__pfet_01v8_lvt W=2.8 L=4 as=0.812 ad=0.812 ps=6.18 pd=6.18 $ reference cascode, diode: PG on its drain and gate, P5 sees the same Vsd as every unit
+XC3a NC  PG  PXY VDDB sky130_fd_pr__pfet_01v8_lvt W=1.4 L=4 as=0.406 ad=0.406 ps=3.38 pd=3.38 $ copy Y cascode, half of W 2.8: split for common-centroid matching with XC5
+XC3b NC  PG  PXY VDDB sky130_fd_pr__pfet_01v8_lvt W=1.4 L=4 as=0.406 ad=0.406 ps=3.38 pd=3.38 $ copy Y cascode, other half
+XC5a PG  PG  PX5 VDDB sky130_fd_pr__pfet_01v8_lvt W=1.4 L=4 as=0.406 ad=0.406 ps=3.38 pd=3.38 $ reference cascode, diode, half of W 2.8: PG on its drain and gate, P5 sees the same Vsd as every unit
+XC5b PG  PG  PX5 VDDB sky130_fd_pr__pfet_01v8_lvt W=1.4 L=4 as=0.406 ad=0.406 ps=3.38 pd=3.38 $ reference cascode, other half
 XC4a IU_RING PG  PXR VDDB sky130_fd_pr__pfet_01v8_lvt W=2.8 L=4 as=0.812 ad=0.812 ps=6.18 pd=6.18 $ IU_RING cascode 1 of 2: rout
 XC4b IU_RING PG  PXR VDDB sky130_fd_pr__pfet_01v8_lvt W=2.8 L=4 as=0.812 ad=0.812 ps=6.18 pd=6.18 $ IU_RING cascode 2 of 2
 

@@ -39,7 +39,7 @@ Attempts at rows that are still unmet are in ``doc/attempts.md``, and design fai
      - high
      - Follower in a deep n-well with its p-well on VREG; IU_RAIL from one long pfet.
      - Row headroom in ``signoff/kavel_therm_dc.toml`` (``oppoint`` at ss, sf, fs and ff):
-       least margin 0.113 V or more, IU_RAIL pfet 0.12 V at fs. Gone.
+       least margin 0.111 V or more, IU_RAIL pfet 0.12 V at fs. Gone.
    * - R3
      - pfet_01v8 cannot work on VREG near 0.9 V.
      - high
@@ -62,7 +62,7 @@ Attempts at rows that are still unmet are in ``doc/attempts.md``, and design fai
      - medium
      - Long, narrow ring and kick devices; the kick's gate held at its source; narrower copy
        cascodes.
-     - Row leakage (``signoff sim signoff/kavel_therm_dc.toml leakage --corner ff``): 0.2018% of
+     - Row leakage (``signoff sim signoff/kavel_therm_dc.toml leakage --corner ff``): 0.2112% of
        IU against 0.08%, every junction on PG, VX, VY and ring stage 1 counted. Open after three
        attempts (``doc/attempts.md``); the binding trim_error row at ff holds.
    * - R7
@@ -108,9 +108,9 @@ Attempts at rows that are still unmet are in ``doc/attempts.md``, and design fai
        the row holds the larger (``signoff sim signoff/kavel_therm.toml ripple --corner tt``,
        schematic: 0.218 and 0.226 degC at tt, 0.211 and 0.214 degC at ss). With method=gear and half
        the maxstep the tt row read 0.2075 degC, 0.018 degC from the default run. On the extracted
-       core the row reads 0.419 degC at tt and 0.381 degC at ss: NG's wire couples 12.2 fF to
-       VDDB in the drawn start-up, and moving that capacitor to VSS in a diagnostic run of the
-       extracted netlist gave 0.289 degC. Met; the NG wire is open for the next layout pass.
+       core the row reads 0.424 degC at tt: NG's wire couples 12.2 fF to VDDB in the drawn
+       start-up, and moving that capacitor to VSS in a diagnostic run of the extracted netlist
+       (the layout before the cascodes were split, 0.419 degC) gave 0.289 degC. Met; the NG wire is open for the next layout pass.
    * - R14
      - f and s spread widely over the samples, which puts a 3-sigma part over 500 kHz at ff.
      - high
@@ -124,7 +124,7 @@ Attempts at rows that are still unmet are in ``doc/attempts.md``, and design fai
      - The copy's Y stack kept 0.022 V of headroom at ff, 85 degC.
      - high
      - Four series units a side for the copy (higher Vgs at the same area) and W/L 2 cascodes.
-     - Row headroom at ss, sf, fs and ff: 0.113 V least. Gone.
+     - Row headroom at ss, sf, fs and ff: 0.111 V least (ff). Gone.
    * - R16
      - The measurement script had no tests.
      - medium
@@ -142,7 +142,7 @@ Attempts at rows that are still unmet are in ``doc/attempts.md``, and design fai
      - high
      - Two equal units of W 25 L 24.5 in the schematic and the script; the script stops when the
        generator returns other sizes.
-     - LVS of ``signoff/kt_core.toml`` matched (133 devices); a request for 35 x 35 stops the
+     - LVS of ``signoff/kt_core.toml`` matched (124 devices after netgen merges parallel units); a request for 35 x 35 stops the
        script with the drawn size.
    * - R19
      - MIMs over devices break capm.10, which the signoff deck does not check.

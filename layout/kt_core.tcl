@@ -723,6 +723,11 @@ proc ptat_spot {name where} {
 proc ptat_x {name where} {return [lindex [ptat_spot $name $where] 0]}
 proc ptat_y {name where} {return [lindex [ptat_spot $name $where] 1]}
 
+# Half the width of a turned device's ring.
+proc ptat_half {type w args} {
+    return [ptat_grid [expr {$w / 2.0 + ([string match pfet* $type] ? 0.83 : 0.785)}]]
+}
+
 # Place turned MOS devices left to right, centred on y, with their rings abutted; a number
 # leaves a gap.
 proc ptat_row {x y args} {
@@ -732,7 +737,7 @@ proc ptat_row {x y args} {
             continue
         }
         lassign $item name type w l
-        set half [ptat_grid [expr {$w / 2.0 + ([string match pfet* $type] ? 0.83 : 0.785)}]]
+        set half [ptat_half $type $w]
         device $name $type $w $l [expr {$x + $half}] $y
         ptat_turn $name
         set x [expr {$x + 2.0 * $half}]
@@ -813,15 +818,18 @@ proc ptat_gate_ground {name side} {
 # beside its cascodes in one n-well. The MIM field runs along the top edge, with the PG bypass
 # at the outer corner, and pair B stands as a column at the right edge. Long devices are
 # turned, so the units of each matched group sit side by side in one row between dummies.
+# The copy cascodes and the XC3, XC5 cascodes are split in halves and drawn ABBA.
 # Rings of unequal devices are kept 0.6 um apart: where they overlap, their contacts clash.
 proc draw_ptat {} {
     global devices
     new_cell kt_ptat
     set lvt {nfet_01v8_lvt 10 5}
+    set lvt_half {nfet_01v8_lvt 5 5}
     set half_a {nfet_01v8 1.65 20}
     set copy {nfet_01v8 3.13 20}
     set unit {pfet_01v8 2 20}
     set cascode {pfet_01v8_lvt 2.8 4}
+    set cascode_half {pfet_01v8_lvt 1.4 4}
     set apart 0.6
 
     # pair A and the copy
@@ -829,8 +837,8 @@ proc draw_ptat {} {
     set y2 [expr {$y1 + 3.215 + $apart + 10.715}]
     set pair_a {XDA1 XM1a1 XM1a2 XM2a XM2b XM1b2 XM1b1 XDA2}
     set copy_row {XDC1 XMCY1 XMCX4 XMCX3 XMCY2 XMCY3 XMCX1 XMCX2 XMCY4 XDC2}
-    set x [ptat_row 0.0 $y2 {*}[lmap name $pair_a {list $name {*}$half_a}]]
-    set copy_end [ptat_row $x $y2 {*}[lmap name $copy_row {list $name {*}$copy}]]
+    set copy_start [ptat_row 0.0 $y2 {*}[lmap name $pair_a {list $name {*}$half_a}]]
+    set copy_end [ptat_row $copy_start $y2 {*}[lmap name $copy_row {list $name {*}$copy}]]
     ptat_dummy XDA1 left top
     ptat_dummy XDA2 right top
     ptat_dummy XDC1 left top
@@ -848,14 +856,19 @@ proc draw_ptat {} {
     ptat_bar XMCY2 XMCY3 bottom
     ptat_bar XMCX1 XMCX2 top
 
-    # copy cascodes, XNCX under XMCX1
-    set x [expr {[ptat_x XMCX1 bottom] - 1.0 - 5.0 * 5.785}]
-    ptat_row $x $y1 [list XDN1 {*}$lvt] [list XNCY {*}$lvt] [list XNCX {*}$lvt] [list XDN2 {*}$lvt]
+    # copy cascode halves, centred under the copy row
+    set cascodes {XNCYa XNCXa XNCXb XNCYb}
+    set middle [expr {($copy_start + $copy_end) / 2.0}]
+    set x [expr {$middle - 2.0 * [ptat_half {*}$lvt] - 4.0 * [ptat_half {*}$lvt_half]}]
+    ptat_row $x $y1 [list XDN1 {*}$lvt] {*}[lmap name $cascodes {list $name {*}$lvt_half}] \
+        [list XDN2 {*}$lvt]
     ptat_dummy XDN1 left bottom
     ptat_dummy XDN2 right bottom
-    ptat_gate_bar XNCY XNCX $y1
+    ptat_gate_bars $y1 {*}$cascodes
+    ptat_bar XNCXa XNCXb top
+    ptat_bar XNCXa XNCXb bottom
     set right [expr {$copy_end + 4.09 + 9.43}]
-    set vss [rail_on ptat_spot bottom XDN1 XNCY XNCX XDN2]
+    set vss [rail_on ptat_spot bottom XDN1 {*}$cascodes XDN2]
     rect metal1 0.0 [expr {$vss - 0.145}] $right [expr {$vss + 0.145}]
 
     # mirror and its cascodes
@@ -872,10 +885,19 @@ proc draw_ptat {} {
     }
     set x [expr {[ptat_row 0.0 $y3 {*}$items] + $apart}]
     set low [expr {$y3 - 10.715 + 2.715}]
-    set high [expr {$low + 5.43}]
-    set lower {XDK1 XC4a XC3 XC5 XC4b XDK2}
+    # The halves' rings would partly overlap the wider rings above them, so the rows are apart.
+    set high [expr {$low + 5.43 + $apart}]
+    set lower {XDK1 XC4a XC3a XC5a XC5b XC3b XC4b XDK2}
     set upper {XDK3 XC1a XC2a XC2b XC1b XDK4}
-    set nwell_right [ptat_row $x $low {*}[lmap name $lower {list $name {*}$cascode}]]
+    set items {}
+    foreach name $lower {
+        if {$name in {XC3a XC5a XC5b XC3b}} {
+            lappend items [list $name {*}$cascode_half]
+        } else {
+            lappend items [list $name {*}$cascode]
+        }
+    }
+    set nwell_right [ptat_row $x $low {*}$items]
     ptat_row $x $high {*}[lmap name $upper {list $name {*}$cascode}]
     rect nwell -0.265 [expr {$y3 - 10.98}] [expr {$nwell_right + 0.265}] [expr {$y3 + 10.98}]
     ptat_dummy XDP1 left top
@@ -892,9 +914,11 @@ proc draw_ptat {} {
     ptat_gate_bars $y3 {*}[lrange $mirror 1 end-1]
     ptat_gate_bars $low {*}[lrange $lower 1 end-1]
     ptat_gate_bars $high {*}[lrange $upper 1 end-1]
-    set link_x [ptat_x XC4b right]
+    set link_x [ptat_x XC4a left]
     rect metal1 [expr {$link_x - 0.115}] $low [expr {$link_x + 0.115}] $high
-    ptat_diode XC5 bottom right
+    ptat_diode XC5a bottom right
+    ptat_diode XC5b bottom left
+    ptat_bar XC5a XC5b bottom
     set ring_x [ptat_x XDP2 ring_right]
     via $ring_x $high 0 1
     via [expr {$ring_x + $apart}] $high 0 1
@@ -931,13 +955,21 @@ proc draw_ptat {} {
         set x [expr {$x + 2.0 * $half + 1.2}]
     }
 
-    # DY and DX: copy drains down to their cascodes, DY around the ring ties
-    set x [ptat_x XMCX1 bottom]
-    rect metal1 [expr {$x - 0.145}] [ptat_y XNCX top] [expr {$x + 0.145}] [ptat_y XMCX1 bottom]
+    # DX: copy X drain to the middle of the inner halves
+    set top_y [ptat_y XNCXa top]
+    set jog [expr {([ptat_y XNCXa ring_top] + [ptat_y XMCX1 ring_bottom]) / 2.0}]
+    lassign [ptat_spot XMCX1 bottom] x y
+    wire metal1 0.29 $middle $top_y $middle $jog $x $jog $x $y
+
+    # DY: copy Y drain to the outer ends of the outer halves, on metal2 over DX
+    set reach 1.8
+    set outer_left [expr {[ptat_x XNCYa top] - $reach}]
+    set outer_right [expr {[ptat_x XNCYb top] + $reach}]
     lassign [ptat_spot XMCY1 bottom] x y
-    set jog [expr {([ptat_y XNCY ring_top] + [ptat_y XMCY1 ring_bottom]) / 2.0}]
-    set start [expr {[ptat_x XNCY top] - 4.5}]
-    wire metal1 0.29 $start [ptat_y XNCY top] $start $jog $x $jog $x $y
+    via $outer_left $top_y 1 2
+    via $outer_right $top_y 1 2
+    via $x $y 1 2
+    wire metal2 0.2 $outer_right $top_y $x $top_y $x $y
 
     # series nodes of the copy
     foreach {from to side} {XMCX3 XMCX2 bottom XMCY1 XMCY2 top XMCY3 XMCY4 top} {
@@ -978,27 +1010,36 @@ proc draw_ptat {} {
     }
     wire metal2 0.2 $nb_x [dict get $devices XM3a y] $nb_x [dict get $devices XM3d y]
 
-    # NC: cascode Y drain, copy gates, and the copy Y cascode's drain in the mirror
-    set nc_x [expr {([ptat_x XMCX4 right] + [ptat_x XMCX3 left]) / 2.0}]
-    set nc_y [ptat_y XNCY bottom]
-    via $nc_x $nc_y 1 2
+    # NC: outer halves' lower ends, copy gates, and both XC3 halves in the mirror. The wire
+    # up to the copy passes right of the DY wire, which would otherwise cross it on metal2.
+    set bottom_y [ptat_y XNCYa bottom]
+    set nc_y [expr {$y1 - 1.3}]
+    set nc_x [expr {([ptat_x XMCX2 right] + [ptat_x XMCY4 left]) / 2.0}]
+    foreach x [list $outer_left $outer_right] {
+        via $x $bottom_y 1 2
+        wire metal2 0.2 $x $bottom_y $x $nc_y
+    }
     via $nc_x $y2 1 2
-    wire metal2 0.2 $nc_x $nc_y $nc_x $y2
+    wire metal2 0.2 $outer_left $nc_y $nc_x $nc_y $nc_x $y2
     set nc_x [expr {([ptat_x XMCY2 right] + [ptat_x XMCY3 left]) / 2.0}]
-    lassign [ptat_spot XC3 bottom] cx cy
+    set fork_y [expr {$gap - 0.6}]
     via $nc_x $y2 1 2
-    via $cx $cy 1 2
-    wire metal2 0.2 $nc_x $y2 $nc_x $gap $cx $gap $cx $cy
+    wire metal2 0.2 $nc_x $y2 $nc_x $fork_y [ptat_x XC3b bottom] $fork_y
+    foreach name {XC3a XC3b} {
+        lassign [ptat_spot $name bottom] cx cy
+        via $cx $cy 1 2
+        wire metal2 0.2 $cx $fork_y $cx $cy
+    }
 
     # NG: pair A, the copy cascodes' gates, the pair A cascodes and the capacitor
-    set ng_x [expr {([ptat_x XNCY right] + [ptat_x XNCX left]) / 2.0}]
+    set ng_x [expr {([ptat_x XNCYa right] + [ptat_x XNCXa left]) / 2.0}]
     set ng_a [expr {([ptat_x XM2a right] + [ptat_x XM2b left]) / 2.0}]
     set ng_y [expr {[ptat_y XC1a top] + 1.35}]
     set ng_up [ptat_x XDK1 top]
     via $ng_x $y1 1 3
     via $ng_a $y2 1 3
     wire metal3 0.3 $ng_x $vss $ng_x $y2 $ng_a $y2
-    wire metal3 0.3 $ng_up $y2 $ng_up $gap
+    wire metal3 0.3 $ng_x $y2 $ng_up $y2 $ng_up $gap
     via $ng_up $gap 2 3
     wire metal2 0.2 $ng_up $gap $ng_up $ng_y [ptat_x XC1b top] $ng_y
     foreach name {XC1a XC1b} {
@@ -1010,15 +1051,17 @@ proc draw_ptat {} {
     via $cap_x $ng_y 2 4
     wire metal4 0.4 $cap_x $ng_y $cap_x [expr {$field + 1.0}]
 
-    # PG: copy X cascode's drain, cascode gates, mirror gates and the bypass
-    set pg_x [ptat_x XC4b right]
-    lassign [ptat_spot XNCX bottom] pg_drain pg_y
-    set pg_drain [expr {$pg_drain + 4.2}]
-    via $pg_drain $pg_y 1 3
-    wire metal3 0.3 $pg_drain $vss $pg_drain $gap
-    via $pg_drain $gap 2 3
-    via $pg_x $low 1 2
-    wire metal2 0.2 $pg_drain $gap $pg_x $gap $pg_x $low
+    # PG: inner halves' lower ends up to the XC5 halves' drains, under the IU_RING wire; then
+    # the mirror gates and the bypass
+    set pg_y [ptat_y XNCXa bottom]
+    set pg_x [expr {([ptat_x XC5a right] + [ptat_x XC5b left]) / 2.0}]
+    set pg_turn [expr {$gap + 0.14}]
+    set pg_drain [expr {[ptat_y XC5a bottom] - 0.13}]
+    via $middle $pg_y 1 3
+    wire metal3 0.3 $middle $vss $middle $pg_y $pg_x $pg_y $pg_x $pg_turn
+    via $pg_x $pg_turn 2 3
+    via $pg_x $pg_drain 1 2
+    wire metal2 0.2 $pg_x $pg_turn $pg_x $pg_drain
     set pg_mirror [expr {([ptat_x XP6 right] + [ptat_x XP5 left]) / 2.0}]
     set pg_cascode [ptat_x XC1a left]
     via $pg_mirror $y3 1 4
@@ -1028,14 +1071,16 @@ proc draw_ptat {} {
     wire metal4 0.4 $pg_cascode $high $pg_mirror $high $pg_mirror [expr {$field + 1.0}]
     wire metal4 0.4 $pg_mirror $bypass_y $pg_b $bypass_y $pg_b [expr {$field + 1.0}]
 
-    # PX: mirror drains to the cascode sources, one metal3 track a net
+    # PX: mirror drains to the cascode sources, one metal3 track a net. The risers of the
+    # narrow halves sit 0.3 um off centre, clear of the upper row's risers.
     set track [expr {$gap + 1.84}]
+    set shift {XC3a -0.3 XC5a -0.3 XC5b 0.3 XC3b 0.3}
     foreach {net drains sources} {
         PXR {XP4a XP4b} {XC4a XC4b}
         PXA {XP1a XP1b} {XC1a XC1b}
         PXB {XP2a XP2b} {XC2a XC2b}
-        PXY {XP3} {XC3}
-        PX5 {XP5} {XC5}
+        PXY {XP3} {XC3a XC3b}
+        PX5 {XP5} {XC5a XC5b}
     } {
         set xs {}
         foreach name $drains {
@@ -1048,7 +1093,11 @@ proc draw_ptat {} {
         foreach name $sources {
             if {[lsearch $lower $name] >= 0} {
                 lassign [ptat_spot $name top] sx sy
-                set sx [expr {$sx - 0.8}]
+                if {[dict exists $shift $name]} {
+                    set sx [expr {$sx + [dict get $shift $name]}]
+                } else {
+                    set sx [expr {$sx - 0.8}]
+                }
             } else {
                 lassign [ptat_spot $name bottom] sx sy
                 set sx [expr {$sx + 0.8}]
@@ -1099,7 +1148,7 @@ proc draw_ptat {} {
     # ports and probed nets
     pin VSS metal1 1.0 $vss
     pin VDDB metal1 1.0 $vddb
-    pin PG metal3 $pg_drain 0.5
+    pin PG metal3 $middle 0.5
     pin NG metal3 $ng_x 0.5
     pin IU_RING metal3 [expr {$right - 0.5}] $ring_y
     pin IU_RAIL metal3 [expr {$right - 0.5}] $rail_y
@@ -1107,7 +1156,7 @@ proc draw_ptat {} {
     label_on VY metal2 $vy_x [expr {$vx_y + 2.0}]
     mark ptat_vss 1.0 $vss
     mark ptat_vddb 1.0 $vddb
-    mark ptat_pg $pg_drain $vss
+    mark ptat_pg $middle $vss
     mark ptat_ng $ng_x $vss
     mark ptat_iu_ring $right $ring_y
     mark ptat_iu_rail $right $rail_y

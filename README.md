@@ -28,7 +28,9 @@ two-point trim at 30 and 70 degC maps the count to temperature. It is specified 
 
 The core is drawn block by block: the PTAT source with its PG bypass along the top edge, the
 start-up below it, the rail's follower in its deep n-well, and the ring's three stages drawn once
-and placed three times between dummy stages. The MIMs sit in fields with only metal2 and above
+and placed three times between dummy stages. The PTAT's two pairs, the VY-to-VX copy and the
+cascode pairs are common-centroid (the copy cascodes and the XC3, XC5 cascodes as ABBA halves),
+and the mirror's units sit interdigitated in one row between dummies. The MIMs sit in fields with only metal2 and above
 beneath them. `make layout` writes `build/layout/kt_core.gds`, `make extract` the extracted
 netlist, and `make capm` runs the capm rules of the kit's full KLayout deck on the GDS.
 
@@ -60,17 +62,17 @@ samples are in the CI run's report (`build/signoff/kavel_therm/report.json`).
 
 | row | schematic | extracted | limit |
 |---|---|---|---|
-| typ_frequency (own row) | 273.72 kHz | 226.49 kHz | 100 to 500 kHz |
-| main_function_typ, count_error | count 67, error +0.17 | count 55, error -0.30 | +-1 count |
-| ring_frequency (0 to 85 degC, 1.62 to 1.98 V) | 243.65 to 344.86 kHz | 201.13 to 286.47 kHz | 100 to 500 kHz |
+| typ_frequency (own row) | 273.77 kHz | 226.54 kHz | 100 to 500 kHz |
+| main_function_typ, count_error | count 67, error +0.16 | count 55, error -0.31 | +-1 count |
+| ring_frequency (0 to 85 degC, 1.62 to 1.98 V) | 243.71 to 345.06 kHz | 201.12 to 286.56 kHz | 100 to 500 kHz |
 | supply_shift (settled window; 0 / 85 degC) | +0.183 / +0.224 degC | +0.219 degC at 0 degC; +0.292 degC at ff, 85 degC (`--corner ff --at temp=85`) | +-1.0 degC |
-| ripple_shift (first / settled window) | +0.218 / +0.226 degC | +0.299 / +0.419 degC | +-0.5 degC |
-| analog_power | 0.387 uW | 0.402 uW | <= 0.8 uW |
-| startup_time (0 / 85 degC) | 1081.6 / 792.6 us | 1186.0 / 875.9 us | <= 2000 us |
-| brownout_time (own row, 0 degC) | 636.5 us | 710.5 us | <= 2000 us |
-| headroom (own row, schematic only; ss, sf, fs, ff) | 0.1134 V least (ff) | - | >= 0.1 V |
+| ripple_shift (first / settled window) | +0.219 / +0.226 degC | +0.306 / +0.424 degC | +-0.5 degC |
+| analog_power | 0.388 uW | 0.402 uW | <= 0.8 uW |
+| startup_time (0 / 85 degC) | 1081.6 / 792.6 us | 1183.1 / 889.8 us | <= 2000 us |
+| brownout_time (own row, 0 degC) | 634.9 us | 719.7 us | <= 2000 us |
+| headroom (own row, schematic only; ss, sf, fs, ff) | 0.1112 V least (ff) | - | >= 0.1 V |
 | lshift_ratio (own row, fs, 1.98 V, 0 degC) | 3.82 | - | >= 2 |
-| leakage (own row, ff, 85 degC) | 0.2018% of IU | - | <= 0.08% (pending) |
+| leakage (own row, ff, 85 degC) | 0.2112% of IU | - | <= 0.08% (pending) |
 | core area | - | 17,077 um2 | 0.02 mm2 aimed at, 0.025 at most |
 | model_error | not built (pending) | | +-0.5% |
 
@@ -82,8 +84,8 @@ The supply figure is the first window after the 1.62 to 1.98 V step that agrees 
 within 0.01%; the PTAT loop settles with a time constant of about 200 us, so the first window
 after the step reads +1.15 degC (schematic) and +3.85 degC (extracted), printed as information.
 On the extracted core a 12 fF coupling from NG's wire to VDDB carries part of the ripple into
-the PTAT loop; moved to VSS in a diagnostic run it took the extracted tt figure from 0.419 to
-0.289 degC (`doc/design_review.rst`, R13).
+the PTAT loop; moved to VSS in a diagnostic run of the layout before the cascodes were split, it
+took the extracted tt figure from 0.419 to 0.289 degC (`doc/design_review.rst`, R13).
 
 The reading. Count N over the window at 30 and 70 degC (N30, N70) is the per-part two-point trim;
 a count N then reads T = 30 + 40 x + K x (1 - x) degC, with x = (N - N30)/(N70 - N30) and the

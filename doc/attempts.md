@@ -159,3 +159,8 @@ N1 the off input nfet of the first ring stage (11.6 pA of channel at Vgs = 0 plu
 The 0.08% budget of R6 counted only the off devices' channel current; with every junction on
 those nodes summed as a magnitude it is out of reach without a new pair B and input stage. The
 trim error at ff, which this leakage feeds, is held by the binding row trim_error.
+
+The layout then split the copy cascodes (XNCX, XNCY) and the mirror cascodes XC3 and XC5 into
+parallel halves, drawn common-centroid. The models give the halves more drain-junction current
+than the single devices (XNCX 5.46 to 6.67 pA, XC5 1.06 to 1.98 pA), so PG rose from 9.61 to
+11.74 pA and the row now reads 0.2112% of IU (same run).

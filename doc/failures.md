@@ -189,6 +189,20 @@ over 8 samples). The ring keeps its bias devices; its load grew to 4.5 x 4.5 um 
   fs, 0 degC, 1.62 V, leaving the IU_RAIL pfet 0.094 V beyond its knee against 0.1
   (`signoff sim signoff/kavel_therm_dc.toml oppoint`). Fix: W 0.6 diodes; VG 1.404 V, margin 0.122 V.
 
+## Layout
+- **The PG bypass could not be drawn at W 35 L 35.** The kit's MIM generator draws at most 30 um
+  a side and returned a smaller device than asked. Fix: two equal units of 25 x 24.5 um in the
+  schematic and the script, and the script stops when Magic returns other parameters.
+- **Copy units drawn at W 3.13 against W 3.125.** The generator snaps the width to its grid, so
+  the extracted junction area on VX differed from the schematic's. Fix: the schematic says 3.13.
+- **Half-width rings under full-width rings.** With the mirror's lower cascode row (W 1.4 halves
+  of XC3 and XC5) abutting the upper one (W 2.8), Magic reported that the layer can't abut or
+  partially overlap between subcells along the shared ring edge. Fix: the rows are 0.6 um apart,
+  the spacing already used for rings of unequal devices.
+- **NG split in two.** Moving NG's tap to the copy cascodes' new gate gap left the metal3 wire
+  short of the riser at the mirror's left dummy, so LVS found the NG capacitor and the XC1 drains
+  on a net of their own. Fix: the wire starts at the tap.
+
 ## Benches
 - **wrdata file names.** `wrdata $name.txt` in a control loop parsed as the variable `name.txt`
   and wrote nothing useful. Fix: file names without an extension (`trim_0`, `slope_30`).
