@@ -110,7 +110,10 @@ Attempts at rows that are still unmet are in ``doc/attempts.md``, and design fai
        the maxstep the tt row read 0.2075 degC, 0.018 degC from the default run. On the extracted
        core the row reads 0.424 degC at tt: NG's wire couples 12.2 fF to VDDB in the drawn
        start-up, and moving that capacitor to VSS in a diagnostic run of the extracted netlist
-       (the layout before the cascodes were split, 0.419 degC) gave 0.289 degC. Met; the NG wire is open for the next layout pass.
+       (the layout before the cascodes were split, 0.419 degC) gave 0.289 degC. Met. Cutting NG's wiring apart in copies of the GDS and extracting each
+       piece showed that 7.6 of the 12.3 fF is the gate of the start-up's assist pfet XMA (L 20,
+       its body on VDDB) and all of NG's wiring only about 3 fF; rerouting the longest run on
+       metal4 saved 0.16 fF, so the wires were left as they are.
    * - R14
      - f and s spread widely over the samples, which puts a 3-sigma part over 500 kHz at ff.
      - high

@@ -65,7 +65,7 @@ samples are in the CI run's report (`build/signoff/kavel_therm/report.json`).
 | typ_frequency (own row) | 273.77 kHz | 226.54 kHz | 100 to 500 kHz |
 | main_function_typ, count_error | count 67, error +0.16 | count 55, error -0.31 | +-1 count |
 | ring_frequency (0 to 85 degC, 1.62 to 1.98 V) | 243.71 to 345.06 kHz | 201.12 to 286.56 kHz | 100 to 500 kHz |
-| supply_shift (settled window; 0 / 85 degC) | +0.183 / +0.224 degC | +0.219 degC at 0 degC; +0.292 degC at ff, 85 degC (`--corner ff --at temp=85`) | +-1.0 degC |
+| supply_shift (settled window; 0 / 85 degC) | +0.280 / +0.377 degC | +0.311 / +0.370 degC | +-1.0 degC |
 | ripple_shift (first / settled window) | +0.219 / +0.226 degC | +0.306 / +0.424 degC | +-0.5 degC |
 | analog_power | 0.388 uW | 0.402 uW | <= 0.8 uW |
 | startup_time (0 / 85 degC) | 1081.6 / 792.6 us | 1183.1 / 889.8 us | <= 2000 us |
@@ -82,10 +82,12 @@ most 430.5 kHz at ff, and f at 0 degC is at least 160.3 kHz at sf.
 
 The supply figure is the first window after the 1.62 to 1.98 V step that agrees with the next
 within 0.01%; the PTAT loop settles with a time constant of about 200 us, so the first window
-after the step reads +1.15 degC (schematic) and +3.85 degC (extracted), printed as information.
-On the extracted core a 12 fF coupling from NG's wire to VDDB carries part of the ripple into
-the PTAT loop; moved to VSS in a diagnostic run of the layout before the cascodes were split, it
-took the extracted tt figure from 0.419 to 0.289 degC (`doc/design_review.rst`, R13).
+after the step reads +1.21 degC (schematic) and +4.07 degC (extracted) at tt, 0 degC, printed as
+information.
+On the extracted core a 12 fF coupling from NG to VDDB carries part of the ripple into the PTAT
+loop. Most of it (7.6 fF) sits at the gate of the start-up's assist pfet and about 3 fF in NG's
+wiring. Moved to VSS in a diagnostic run of the layout before the cascodes were split, it took
+the extracted tt figure from 0.419 to 0.289 degC (`doc/design_review.rst`, R13).
 
 The reading. Count N over the window at 30 and 70 degC (N30, N70) is the per-part two-point trim;
 a count N then reads T = 30 + 40 x + K x (1 - x) degC, with x = (N - N30)/(N70 - N30) and the

@@ -202,6 +202,10 @@ over 8 samples). The ring keeps its bias devices; its load grew to 4.5 x 4.5 um 
 - **NG split in two.** Moving NG's tap to the copy cascodes' new gate gap left the metal3 wire
   short of the riser at the mirror's left dummy, so LVS found the NG capacitor and the XC1 drains
   on a net of their own. Fix: the wire starts at the tap.
+- **A metal4 riser shorted NG to PG with Magic DRC clean.** A trial reroute of NG on metal4
+  crossed PG's metal4 run in the PTAT; a crossing on one layer is legal, so DRC stayed at 0 and
+  only the extraction log's warning that ports NG and PG are electrically shorted showed it.
+  Fix: the reroute was dropped; read the extraction log for shorted ports after every reroute.
 
 ## Benches
 - **wrdata file names.** `wrdata $name.txt` in a control loop parsed as the variable `name.txt`
