@@ -106,9 +106,10 @@ Attempts at rows that are still unmet are in ``doc/attempts.md``, and design fai
        PB, IU_RING and VG in the layout.
      - The ripple bench prints the window that opens with the ripple and a settled window, and
        the row holds the larger (``signoff sim signoff/kavel_therm.toml ripple --corner tt``,
-       schematic: 0.218 and 0.226 degC at tt, 0.211 and 0.214 degC at ss). With method=gear and half
-       the maxstep the tt row read 0.2075 degC, 0.018 degC from the default run. On the extracted
-       core the row reads 0.424 degC at tt: NG's wire couples 12.2 fF to VDDB in the drawn
+       schematic, first and settled window: 0.219 and 0.226 degC at tt, 0.207 and 0.204 degC at
+       ss). With method=gear and half the maxstep the tt row read 0.2075 degC, 0.018 degC from the
+       default run. On the extracted core (the CI run) the row reads 0.306 and 0.424 degC at tt,
+       0.288 and 0.395 degC at ss: NG's wire couples 12.2 fF to VDDB in the drawn
        start-up, and moving that capacitor to VSS in a diagnostic run of the extracted netlist
        (the layout before the cascodes were split, 0.419 degC) gave 0.289 degC. Met. Cutting NG's wiring apart in copies of the GDS and extracting each
        piece showed that 7.6 of the 12.3 fF is the gate of the start-up's assist pfet XMA (L 20,
@@ -119,10 +120,11 @@ Attempts at rows that are still unmet are in ``doc/attempts.md``, and design fai
      - high
      - Sizing the ring's bias chain for matching did not narrow the spread: the PTAT current
        sets it (``doc/attempts.md``, R14). The ring's load was re-centred instead.
-     - Rows f85_ff_samples and f0_ss_samples on the trim bench's 30 samples (extracted, ``signoff
-       sim signoff/kavel_therm.toml trim --corner sf,ff``): f85 at most 430.5 kHz at ff, f0 at
-       least 160.3 kHz at sf. The slope spread over the samples stays 0.29 to 0.54 %/K (before:
-       0.32 to 0.49 at tt).
+     - Rows f85_ff_samples and f0_ss_samples on the trim bench's 30 samples (extracted, the CI
+       run ``signoff run signoff/kavel_therm.toml``): f85 at most 411.6 kHz at ff, f0 at least
+       102.5 kHz at ss. The slope's spread over the 30 samples at tt is 0.322 to 0.561 %/K
+       extracted (before: 0.32 to 0.49 on the first cut's schematic), and 0.296 to 0.614 %/K over
+       the five corners' 150 samples.
    * - R15
      - The copy's Y stack kept 0.022 V of headroom at ff, 85 degC.
      - high

@@ -76,9 +76,12 @@ samples are in the CI run's report (`build/signoff/kavel_therm/report.json`).
 | core area | - | 17,077 um2 | 0.02 mm2 aimed at, 0.025 at most |
 | model_error | not built (pending) | | +-0.5% |
 
-Over 30 mismatch samples on the extracted core (`signoff sim signoff/kavel_therm.toml trim
---corner sf,ff`), the trim error is -1.70 to +1.56 degC at sf and ff, f at 85 degC reaches at
-most 430.5 kHz at ff, and f at 0 degC is at least 160.3 kHz at sf.
+Over 30 mismatch samples at each of the five corners on the extracted core (the CI run,
+`signoff run signoff/kavel_therm.toml`; one corner: `signoff sim signoff/kavel_therm.toml trim
+--corner fs`), the trim error is -1.80 to +1.13 degC (the least at fs), f at 85 degC reaches at
+most 411.6 kHz at ff (row f85_ff_samples, 500 kHz at most), and f at 0 degC is at least
+102.5 kHz at ss (row f0_ss_samples, 100 kHz at least; the 30 samples span 102.5 to 237.1 kHz).
+The slope s spreads 0.296 to 0.614 %/K over the 150 samples.
 
 The supply figure is the first window after the 1.62 to 1.98 V step that agrees with the next
 within 0.01%; the PTAT loop settles with a time constant of about 200 us, so the first window
