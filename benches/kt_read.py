@@ -23,7 +23,7 @@ T32 = 1.0 / 32768         # s: one cycle of the 32.768 kHz clock
 WINDOW = 8 * T32          # s: the transistor runs' window, 244.14 us
 SETTLE = 30e-6            # s: settling before the first window
 RIPPLE_ON = 518.3e-6      # s: the ripple's amplitude steps up (benches/ripple.sp)
-STEP_END = 772.5e-6       # s: the end of the 10 us supply step (benches/supply.sp)
+STEP_END = 1016.6e-6      # s: the end of the 10 us supply step (benches/supply.sp)
 TRIM_TEMPS = (0, 15, 20, 30, 50, 70, 85)
 ROW_TEMPS = (0, 15, 30, 50, 70, 85)
 # One-point trim (stretch row): the offset read at 50 degC, the slope held at its typical design
@@ -117,8 +117,9 @@ def slope_per_k(f30, f70):
 
 RIPPLE_BEFORE = 2          # clean windows before the ripple's onset
 RIPPLE_AFTER = 4           # windows read after the ripple's onset
-STEP_BEFORE = 3            # windows at 1.62 V before the step: at ff, 85 degC the core is still
-                           # settling in the second window after its operating point
+STEP_BEFORE = 4            # windows at 1.62 V before the step: at ff, 85 degC the core is still
+                           # settling in the second window after its operating point, and at fs,
+                           # 85 degC (schematic) the third and second differ by 0.0156%
 STEP_AFTER = 7             # windows read after the supply step: the PTAT loop settles in about 1.5 ms
 SETTLED_TOL = 1e-4         # a settled window agrees with the next within 0.01%
 

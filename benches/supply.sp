@@ -1,6 +1,6 @@
 kavel-therm supply bench: reading shift as VDD steps from 1.62 to 1.98 V
 * First the same corner's slope: one window each at 30 and 70 degC at the corner's supply. Then,
-* at the run's temperature: three windows at 1.62 V (the last two must agree within 0.01%), a 10 us
+* at the run's temperature: four windows at 1.62 V (the last two must agree within 0.01%), a 10 us
 * step to 1.98 V, then seven windows at 1.98 V, the first opening as the step ends. VDDB and VDD step together: they are one rail
 * outside. The step run's maxstep is the ring period at 30 degC over 500 (R9).
 .include design/kt_core.sp
@@ -25,8 +25,8 @@ meas tran tper trig v(osc) val=0.8 rise=10 targ v(osc) val=0.8 rise=11
 let ms = tper / 500
 set maxstep = $&ms
 set temp = $tnow
-alter @vsup[pwl] = [ 0 1.62 762.5u 1.62 772.5u 1.98 1 1.98 ]
-tran 100n 2482u 0 $maxstep
+alter @vsup[pwl] = [ 0 1.62 1006.6u 1.62 1016.6u 1.98 1 1.98 ]
+tran 100n 2726u 0 $maxstep
 wrdata step.txt v(osc) v(vreg) i(vmb)
 .endc
 .end
