@@ -26,6 +26,9 @@ let ms = tper / 500
 set maxstep = $&ms
 set temp = $tnow
 alter @vsup[pwl] = [ 0 1.62 1006.6u 1.62 1016.6u 1.98 1 1.98 ]
+* gear: with trap the windows at 1.62 V wander by up to 0.016% (the settle tolerance is 0.01%);
+* with gear they agree within 0.0002% at fs, 85 degC, for 35% more run time
+option method=gear
 tran 100n 2726u 0 $maxstep
 wrdata step.txt v(osc) v(vreg) i(vmb)
 .endc

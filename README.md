@@ -65,7 +65,7 @@ samples are in the CI run's report (`build/signoff/kavel_therm/report.json`).
 | typ_frequency (own row) | 273.77 kHz | 226.54 kHz | 100 to 500 kHz |
 | main_function_typ, count_error | count 67, error +0.16 | count 55, error -0.31 | +-1 count |
 | ring_frequency (0 to 85 degC, 1.62 to 1.98 V) | 243.71 to 345.06 kHz | 201.12 to 286.56 kHz | 100 to 500 kHz |
-| supply_shift (settled window; 0 / 85 degC) | +0.280 / +0.377 degC | +0.311 / +0.370 degC | +-1.0 degC |
+| supply_shift (settled window; 0 / 85 degC) | +0.286 / +0.372 degC | +0.311 / +0.382 degC | +-1.0 degC |
 | ripple_shift (first / settled window) | +0.219 / +0.226 degC | +0.306 / +0.424 degC | +-0.5 degC |
 | analog_power | 0.388 uW | 0.402 uW | <= 0.8 uW |
 | startup_time (0 / 85 degC) | 1081.6 / 792.6 us | 1183.1 / 889.8 us | <= 2000 us |
@@ -85,12 +85,46 @@ The slope s spreads 0.296 to 0.614 %/K over the 150 samples.
 
 The supply figure is the first window after the 1.62 to 1.98 V step that agrees with the next
 within 0.01%; the PTAT loop settles with a time constant of about 200 us, so the first window
-after the step reads +1.21 degC (schematic) and +4.07 degC (extracted) at tt, 0 degC, printed as
+after the step reads +1.22 degC (schematic) and +4.08 degC (extracted) at tt, 0 degC, printed as
 information.
 On the extracted core a 12 fF coupling from NG to VDDB carries part of the ripple into the PTAT
 loop. Most of it (7.6 fF) sits at the gate of the start-up's assist pfet and about 3 fF in NG's
 wiring. Moved to VSS in a diagnostic run of the layout before the cascodes were split, it took
 the extracted tt figure from 0.419 to 0.289 degC (`doc/design_review.rst`, R13).
+
+## Results at the worst corner
+
+Each row at its worst corner. Schematic: nominal at the five corners (`signoff sim
+signoff/kavel_therm.toml BENCH --corner tt,ss,ff,sf,fs --samples 0 --schematic`), and for the
+trim bench's rows over its 30 samples at each corner (the same with `--samples` left out).
+Extracted: the CI run (`make test`, `signoff run signoff/kavel_therm.toml`), the trim rows over
+the 30 samples at each corner, the others nominal; the DC rows run on the schematic alone
+(`signoff run signoff/kavel_therm_dc.toml`). A row that the specification asks at fewer corners is
+read at those only (ripple at tt and ss, power and the typ bench at tt).
+
+| row | schematic | extracted | limit |
+|---|---|---|---|
+| trim_error (30 samples a corner) | -1.88 degC (ss) | -1.80 degC (fs) | +-2.5 degC |
+| ring_frequency (0 to 85 degC, 1.62 to 1.98 V) | 206.99 kHz (ss, 0 degC, 1.62 V) to 398.70 kHz (ff, 85 degC, 1.98 V) | 173.38 kHz (ss, 0 degC, 1.62 V) to 325.64 kHz (ff, 85 degC, 1.98 V) | 100 to 500 kHz |
+| supply_shift (settled window) | +0.469 degC (fs, 85 degC) | +0.473 degC (fs, 85 degC) | +-1.0 degC |
+| ripple_shift (tt, ss) | +0.226 degC (tt) | +0.424 degC (tt) | +-0.5 degC |
+| analog_power (tt) | 0.388 uW | 0.402 uW | <= 0.8 uW |
+| startup_time | 1272.4 us (sf, 0 degC) | 1392.5 us (sf, 0 degC) | <= 2000 us |
+| count_error | -0.40 (ss) | -0.42 (ff) | +-1 count |
+| main_function_typ (tt) | +0.16 | -0.31 | +-1 count |
+| brownout_time (own row) | 705.8 us (sf, 0 degC) | 786.1 us (sf, 0 degC) | <= 2000 us |
+| f85_ff_samples (own row, 30 samples) | 507.5 kHz (one sample of 30 over) | 411.6 kHz | <= 500 kHz |
+| f0_ss_samples (own row, 30 samples) | 144.3 kHz | 102.5 kHz | >= 100 kHz |
+| headroom (own row, DC) | 0.1112 V (ff) | - | >= 0.1 V |
+| lshift_ratio (own row, DC) | 3.82 (fs, 1.98 V, 0 degC) | - | >= 2 |
+| leakage (own row, DC) | 0.2112% of IU (ff) | - | <= 0.08% (pending) |
+| trim_error_20_70 (stretch) | -0.43 degC (sf) | -0.42 degC (sf) | +-1.0 degC |
+| one_point_error (stretch, tt) | +12.9 degC; 63 of 180 outside | -18.4 degC; 54 of 180 outside | +-3.0 degC, missed |
+| slope (stretch) | 0.286 %/K (fs); 99 of 150 under | 0.296 %/K (fs); 53 of 150 under | >= 0.4 %/K, missed |
+
+The schematic carries none of the drawn wiring, so its ring runs about 20% faster than the
+extracted core's. On it one of the 30 samples at ff reads 507.5 kHz at 85 degC; the row
+f85_ff_samples is the drawn ring's and holds on the extracted core, 411.6 kHz at most.
 
 The reading. Count N over the window at 30 and 70 degC (N30, N70) is the per-part two-point trim;
 a count N then reads T = 30 + 40 x + K x (1 - x) degC, with x = (N - N30)/(N70 - N30) and the

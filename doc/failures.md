@@ -224,12 +224,16 @@ over 8 samples). The ring keeps its bias devices; its load grew to 4.5 x 4.5 um 
   at 1.62 V that open 30 us after the operating point differed by 0.0113%: at that corner the
   core is still settling there, so the bench printed no figure. Fix: three windows at 1.62 V,
   the last two of which must agree, and the step 244 us later.
-- **Three windows before the step were not enough on the schematic at fs, 85 degC.** In the
-  schematic sweep (`signoff sim signoff/kavel_therm.toml supply --corner tt,ss,ff,sf,fs --samples 0
-  --schematic`) the mean period there still drifted by 0.5 ns from the second to the third window
-  at 1.62 V (0.0156%), so the bench printed no figure; the extracted core had settled. Fix: four
-  windows at 1.62 V and the step another 244 us later (at 1006.6 us). Run at fs and tt, 85 degC
-  (schematic): fs reads +0.470 degC, tt +0.344 degC.
+- **The windows before the step wandered by more than the settle tolerance.** In the schematic
+  sweep (`signoff sim signoff/kavel_therm.toml supply --corner tt,ss,ff,sf,fs --samples 0
+  --schematic`) the second and third windows at 1.62 V differed by 0.0156% at fs, 85 degC, and
+  with a fourth window the extracted core at fs, 85 degC failed the same way (0.0120%, third to
+  fourth). The windows went up and down from one to the next at every corner by up to 0.016%:
+  the trap method's error, not settling. Fix: the step run uses gear, and the windows at
+  1.62 V then agree within 0.0003% at every corner and temperature (schematic and extracted),
+  for 35% more run time; the fourth window stays. The sweeps at the five corners with gear read
+  at most +0.469 degC (schematic) and +0.473 degC (extracted, without `--schematic`), both at fs,
+  85 degC.
 
 ## kt_ctrl
 - The notes of the first RTL cut (a START handshake lock-up, the acknowledge level, the name of
