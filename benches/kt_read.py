@@ -117,9 +117,10 @@ def slope_per_k(f30, f70):
 
 RIPPLE_BEFORE = 2          # clean windows before the ripple's onset
 RIPPLE_AFTER = 4           # windows read after the ripple's onset
-STEP_BEFORE = 4            # windows at 1.62 V before the step: at ff, 85 degC the core is still
-                           # settling in the second window after its operating point (both with
-                           # trap, whose windows wander by up to 0.016%; the step runs with gear)
+STEP_BEFORE = 4            # windows at 1.62 V before the step: three after the extracted ff,
+                           # 85 degC run's first two differed by 0.0113%, a fourth after fs,
+                           # 85 degC; both read with trap, whose windows wander by up to 0.016%.
+                           # The step run now uses gear (benches/supply.sp); the four stay
 STEP_AFTER = 7             # windows read after the supply step: the PTAT loop settles in about 1.5 ms
 SETTLED_TOL = 1e-4         # a settled window agrees with the next within 0.01%
 
