@@ -52,8 +52,8 @@ XIN1 N1 RO S1 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8
 XSN1 S1 IU_RING VSS VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=8 as=4.64 ad=4.64 ps=32.58 pd=32.58
 * stage load: a 4 x 4 um MIM (about 32 fF), linear. The drawn wiring adds about 8 fF on N1 and N2
 * and 21 fF on RO (extracted), which the schematic does not carry; with it, f sits near 170 kHz at
-* ss, 0 degC and 330 kHz at ff, 85 degC, so that the mismatch samples' +-30% stay inside 100 to
-* 500 kHz (R14)
+* ss, 0 degC and 330 kHz at ff, 85 degC, so that the mismatch samples stay inside 100 to 500 kHz
+* (R14; CI run: 102.5 to 237.1 kHz at ss, 0 degC, at most 411.6 kHz at ff, 85 degC)
 XCL1 N1 VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 *
 * --- stage 2: input N1, output N2

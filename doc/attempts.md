@@ -139,6 +139,9 @@ two W 2 L 20 units differ by about 3.5% (sigma), which the copy turns into nUT x
 VX - VY, and IU moves about 9%/mV with it. The ring keeps its W 1 L 8 and W 0.42 L 8 bias devices.
 Its stage loads grew from 4 x 4 to 4.5 x 4.5 um, which lowers f by about 20% so that the sample
 spread sits inside 100 to 500 kHz at ss, 0 degC and ff, 85 degC with room for the drawn wiring.
+Once the core was drawn, its wiring added about 8 fF on N1 and N2 and 21 fF on RO (extracted), so
+the loads went back to 4 x 4 um (design/kt_ring.sp); on the extracted core the CI run's samples
+span 102.5 to 237.1 kHz at ss, 0 degC and reach at most 411.6 kHz at ff, 85 degC.
 
 ## Off-state leakage at ff, 85 degC (R6; row leakage, max 0.08% of IU)
 

@@ -182,7 +182,8 @@ time the input pfet closed: f rose 20% and the slope fell to 0.23 %/K. With the 
 the switch, its L 32 channel (transit about 2 us) had to fill again every cycle: f fell 30% and
 the bow grew to +5.6 degC. The best variant (3b in doc/attempts.md) kept the slope but not the
 spread, because the spread is the PTAT current's (sigma of ln I(VDDB) 0.160 against 0.138 for f
-over 8 samples). The ring keeps its bias devices; its load grew to 4.5 x 4.5 um to re-centre f.
+over 8 samples). The ring keeps its bias devices; its load grew to 4.5 x 4.5 um to re-centre f,
+and went back to 4 x 4 um once the drawn wiring added 8 to 21 fF a stage (doc/attempts.md, R14).
 
 ## kt_rail
 - **The IU_RAIL pfet 6 mV short of its headroom at fs.** With W 0.42 diodes VG sat at 1.432 V at
