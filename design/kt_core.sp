@@ -1,8 +1,8 @@
-* kt_core: the kavel-therm analog core, the five blocks joined.
-* VDDB feeds only DC bias (PTAT source, start-up, the rail's diode stack): its current, with the
-* kick off, is the core current. VDD feeds the rail follower's drain and the level shifter. Both
-* tie to the one 1.8 V rail outside; benches meter each through its own 0 V source. VREG is a
-* probe pin, never loaded.
+* kt_core: kavel-therm analog core
+
+* VDDB feeds only DC bias, so its current with the kick off is the core current. VDD feeds the
+* follower's drain and the level shifter. Both tie to the 1.8 V rail outside the core, and VREG
+* is a probe pin that must never be loaded.
 .subckt kt_core VDDB VDD VSS OSC VREG
 XPTAT VDDB VSS IU_RAIL IU_RING PG NG kt_ptat
 XSTART VDDB VSS PG NG kt_startup
