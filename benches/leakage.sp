@@ -1,12 +1,7 @@
-kavel-therm leakage bench: stray current on the PTAT reference and ring nodes (R6)
-* kt_core at the corner's temperature and supply (ff: 85 degC, 1.98 V), its ring frozen partway
-* through stage 1's slow rise: RO (stage 1's input) held at VSS and N1 at 0.2 V. Stage 1's input
-* nfet and the kick are then off as in use, and the assist is cut. The two sources only hold that
-* state. The operating point is followed by 50 us of transient, which must not move it (a false
-* operating point would). benches/kt_read.py sums the junction current of every MOS terminal on
-* PG, VX, VY, P1 and N1, with the channel current of the devices that are off there, and prints
-* each as a share of IU. Gate current is not modelled in the kit's MOS models (igcmod and igbmod
-* are 0), so the gates on these nodes carry none.
+kavel-therm leakage bench: stray current on the PTAT and ring nodes
+* The ring is frozen partway through stage 1's slow rise, so that stage 1's input nfet and
+* the kick are off as in use. The kit's MOS models carry no gate current (igcmod and igbmod
+* are 0).
 .include design/kt_core.sp
 VSUP rail 0 {vdd}
 VMB rail vddb 0

@@ -1,12 +1,6 @@
-kavel-therm lshift bench: level shifter pull-down to pull-up ratio, and its toggling (R4)
-* XDUT is kt_lshift alone, with RO as the ring gives it at fs, 1.98 V, 0 degC (about 220 kHz): a
-* slow rise from VSS to VREG over 2.7 us and a fast fall, through 1 MOhm into the ring's stage
-* load, OSC driving one sky130_fd_sc_hd__inv_1. VREG is held at 0.95 V, under the 0.98 V that
-* kt_rail gives at fs, 0 degC, so the latch nfets get no more gate drive than in the core.
-* The ratio is read on two more copies, each held in the old state of one flip: the latch nfet's
-* gate at VREG and its drain at VDD/2, the opposing cross-coupled pfet's gate at VSS and its drain
-* at VDD/2. The sources on their latch nodes only fix those biases. benches/kt_read.py prints the
-* smaller nfet-to-pfet current ratio of the two sides, and only if XDUT toggles OSC on every edge.
+kavel-therm lshift bench: level shifter pull-down to pull-up ratio
+* VREG is held at 0.95 V, under kt_rail's 0.98 V at fs, 0 degC, so that the latch nfets get
+* no more gate drive than in the core.
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param vreg_v = 0.95
 VSUP vdd 0 {vdd}

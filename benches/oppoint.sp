@@ -1,12 +1,5 @@
-kavel-therm oppoint bench: headroom of the bias devices at the corner (R2, R3)
-* kt_core at the corner's own temperature and supply (ss, sf, fs: 0 degC, 1.62 V), run as a
-* transient (30 us of settling, then 30 us read) so that the ring runs and loads VREG as in
-* use. benches/kt_read.py prints VG (the follower's gate, the IU_RAIL pin), VREG, and each
-* device's margin beyond its knee, |Vds| - max(|Vdsat|, 4 kT/q): the PTAT mirror and cascode
-* pfets, the copy's nfets and cascodes, the IU_RAIL pfet, the rail follower, the ring's bias
-* devices, and stage 1's starve pfet, the current source of the slow edge that sets the period,
-* read where its output crosses half of VREG. The ring's pull-down starve nfets are strong sinks
-* (about 70 IU), switches with no knee to keep, as are the inverters' input devices.
+kavel-therm oppoint bench: headroom of the bias devices
+* The core runs as a transient, so that the ring loads VREG as in use.
 .include design/kt_core.sp
 VSUP rail 0 {vdd}
 VMB rail vddb 0

@@ -1,7 +1,5 @@
-kavel-therm osc bench: ring frequency of kt_core over one window, at the run's temp and vdd
-* One run: operating point with the ring's output held low (.ic), 30 us of settling, then one
-* window of 8 cycles of 32.768 kHz (244.14 us). benches/kt_read.py reads N whole periods of OSC
-* over the window and gates the figure on the edge count and the core current (R9).
+kavel-therm osc bench: ring frequency over one window
+* The ring starts from its output held low and is read after 30 us of settling.
 .include design/kt_core.sp
 VSUP rail 0 {vdd}
 VMB rail vddb 0

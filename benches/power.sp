@@ -1,7 +1,5 @@
-kavel-therm power bench: analog power at the run's supply, level shifter included
-* Mean I(VDDB) + I(VDD) over one window after 30 us of settling, OSC driving one
-* sky130_fd_sc_hd__inv_1 (the counter's input), which has its own supply: its power is the
-* logic's. benches/kt_read.py prints power only with f and the core current in band.
+kavel-therm power bench: analog power with the level shifter
+* OSC drives one sky130_fd_sc_hd__inv_1 on its own supply, whose power is the logic's.
 .include design/kt_core.sp
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 VSUP rail 0 {vdd}
