@@ -11,6 +11,7 @@ within 1.5 medians of either end), or when the core current is outside its band.
 
     python3 benches/kt_read.py BENCH        (run in the deck's folder, or $SIGNOFF_DIR)
 """
+import bisect
 import math
 import os
 import re
@@ -18,7 +19,7 @@ import sys
 
 OSC_VTH = 0.8             # V: OSC is rail to rail on VDD; any mid level reads the same periods
 F_FLOOR = 100e3           # Hz: the specification's lowest ring frequency
-ICORE_BAND = (30e-9, 600e-9)   # A: I(VDDB) of a live core with the kick off (tt about 140 nA)
+ICORE_BAND = (30e-9, 600e-9)   # A: I(VDDB) of a live core with the kick off (tt about 100 nA)
 T32 = 1.0 / 32768         # s: one cycle of the 32.768 kHz clock
 WINDOW = 8 * T32          # s: the transistor runs' window, 244.14 us
 SETTLE = 30e-6            # s: settling before the first window
@@ -52,6 +53,22 @@ def load(path):
     if not cols or len(cols[0]) < 2:
         raise NoReading(f"{path}: no data")
     return {name.lower(): col for name, col in zip(names, cols)}
+
+
+def load_point(path):
+    """The one row of a wrdata file written after an operating point (its first column is the
+    plot's first vector, not a scale)."""
+    if not os.path.exists(path):
+        raise NoReading(f"{path} was not written: the simulation did not finish")
+    with open(path) as fh:
+        rows = [line.split() for line in fh if line.strip()]
+    if len(rows) != 2 or len(rows[0]) != len(rows[1]):
+        raise NoReading(f"{path}: not one row under its names")
+    try:
+        values = [float(v) for v in rows[1]]
+    except ValueError:
+        raise NoReading(f"{path}: unparsed line {' '.join(rows[1])!r}") from None
+    return {name.lower(): v for name, v in zip(rows[0], values)}
 
 
 def rising(t, v, vth=OSC_VTH):
@@ -583,8 +600,176 @@ LEAK_NODES = {"pg": [("kt_ptat", "xdut.xptat", "PG"), ("kt_startup", "xdut.xstar
 LEAK_OFF = ("xdut.xstart.xmk", "xdut.xstart.xma", "xdut.xring.xin1")
 
 
+# The noise bench (benches/noise.sp): the product's window, the sensitivity step on PB, the
+# ring bias diode whose noise stands for each starve pfet's own
+NOISE_WINDOW = 256 * T32   # s: 7.8125 ms
+NOISE_F_LOW = 0.01         # Hz: lowest frequency integrated, the bottom of the deck's .noise grid
+NOISE_F_HIGH = 1e6         # Hz: the grid must reach this far (the window's filter is -78 dB there)
+NOISE_STEP_AT = 275e-6     # s: the 0.4 nA sink on PB steps on
+NOISE_AFTER = 300e-6       # s: the window read after the step
+NOISE_DIODE = "m.xdut.xring.xmpd.msky130_fd_pr__pfet_01v8_lvt"
+
+
+def loglog(xs, ys, x):
+    """ys at x, linear in log-log between the points (xs rising, ys positive)."""
+    if not xs[0] <= x <= xs[-1]:
+        raise NoReading(f"{x:g} is outside the grid {xs[0]:g} to {xs[-1]:g}")
+    k = min(max(bisect.bisect_right(xs, x), 1), len(xs) - 1)
+    x0, x1, y0, y1 = xs[k - 1], xs[k], ys[k - 1], ys[k]
+    a = math.log(x / x0) / math.log(x1 / x0)
+    return math.exp(math.log(y0) + a * (math.log(y1) - math.log(y0)))
+
+
+def window_variance(freqs, psd, t_w, f_low, repeat=False):
+    """Variance of the integral over t_w of a process of one-sided density psd: the integral of
+    psd(f) |H(f)|^2 from f_low to the grid's end, H(f) = t_w sinc(pi f t_w).
+
+    With repeat, the variance of the difference of two back-to-back windows over 2, which takes
+    |H|^2 2 sin^2(pi f t_w) and converges for flicker noise. Above 64 lobes the sinc's square is
+    replaced by its mean over a lobe, 1 / (2 (pi f t_w)^2) (3/4 over the same for repeat)."""
+    if len(freqs) < 2 or any(b <= a for a, b in zip(freqs, freqs[1:])):
+        raise NoReading("the noise grid is not rising")
+    if any(not v > 0 for v in psd):
+        raise NoReading("the noise density is not positive")
+    if freqs[0] > f_low:
+        raise NoReading(f"the noise grid starts at {freqs[0]:g} Hz, above {f_low:g} Hz")
+    lobe, top = 1.0 / t_w, 64.0 / t_w
+    grid = [f_low * 10 ** (k / 200) for k in range(int(200 * math.log10(lobe / f_low)) + 1)]
+    grid += [lobe + k * lobe / 16 for k in range(16 * 63 + 1)]
+    grid += [top * 10 ** (k / 200) for k in range(1, int(200 * math.log10(freqs[-1] / top)) + 1)]
+    grid = [f for f in grid if f <= freqs[-1]]
+
+    def weight(f):
+        x = math.pi * f * t_w
+        if f > top:
+            return t_w ** 2 * (0.75 if repeat else 0.5) / x ** 2
+        h = t_w ** 2 * (math.sin(x) / x) ** 2
+        return h * 2 * math.sin(x) ** 2 if repeat else h
+
+    g = [loglog(freqs, psd, f) * weight(f) for f in grid]
+    return sum(0.5 * (g[k] + g[k - 1]) * (grid[k] - grid[k - 1]) for k in range(1, len(grid)))
+
+
+def noise():
+    """The reading's rms noise over the product's window (256 cycles), an estimate from .noise.
+
+    The starve pfets' gate drive Vsg = VREG - PB carries the bias chain's noise to every stage at
+    once, so it is frequency noise S_f = (df/dVsg)^2 S_v, with df/dVsg from the sink step on PB.
+    The count's variance is the integral of S_f |H|^2 from NOISE_F_LOW. Each starve pfet's own
+    noise is that of the bias diode XMPD (the same device at the same current): its flicker, one
+    stage in three, as frequency noise over 3; its white part as period jitter, acting on its own
+    stage's slow edge only (the slow edges taken as the whole period), var = f0^2 T_w
+    (gm/Id)^2 S_v / 2. The input devices' noise is not included."""
+    op = load_point("noise_op.txt")
+    gm = abs(op[f"@{NOISE_DIODE}[gm]"])
+    ip = abs(op[f"@{NOISE_DIODE}[id]"])
+    if not ICORE_BAND[0] <= op["i(vmb)"] <= ICORE_BAND[1]:
+        raise NoReading(f"core current {op['i(vmb)'] * 1e9:.1f} nA outside its band at the operating point")
+    if op["v(xdut.xstart.t)"] > KICK_OFF_V:
+        raise NoReading("the kick is on at the operating point")
+    if not (gm > 0 and ip > 0):
+        raise NoReading("the bias diode carries no current")
+    spec = load("noise_spec.txt")
+    freqs = spec["frequency"]
+    if freqs[-1] < NOISE_F_HIGH:
+        raise NoReading(f"the noise grid ends at {freqs[-1]:g} Hz, below {NOISE_F_HIGH:g} Hz")
+    total = [v * v for v in spec["onoise_spectrum"]]
+    flicker = [v * v for v in spec[f"onoise.{NOISE_DIODE}.1overf"]]
+    white = spec[f"onoise.{NOISE_DIODE}.id"][0] ** 2
+
+    d = load("noise_step.txt")
+    t = d["time"]
+    if t[-1] < NOISE_AFTER + WINDOW - 1e-9:
+        raise NoReading(f"the step run ends at {t[-1] * 1e6:.1f} us, before its second window")
+    vsg = [a - b for a, b in zip(d["v(vreg)"], d["v(xdut.xring.pb)"])]
+    spans = [(SETTLE, SETTLE + WINDOW), (NOISE_AFTER, NOISE_AFTER + WINDOW)]
+    f_a, f_b = (freq(t, d["v(osc)"], a, b, f"window {k + 1}") for k, (a, b) in enumerate(spans))
+    for k, (a, b) in enumerate(spans):
+        core_current(d, a, b, f"window {k + 1}")
+    v_a, v_b = (mean(t, vsg, a, b) for a, b in spans)
+    if not (v_b > v_a and f_b > f_a):
+        raise NoReading(f"the sink on PB moved Vsg by {1e3 * (v_b - v_a):.4f} mV and f by "
+                        f"{f_b - f_a:.1f} Hz: both must rise")
+    dfdv = (f_b - f_a) / (v_b - v_a)
+    s = slope_per_k(window_f("slope_30", SETTLE, SETTLE + WINDOW, "slope at 30 degC"),
+                    window_f("slope_70", SETTLE, SETTLE + WINDOW, "slope at 70 degC"))
+
+    t_w = NOISE_WINDOW
+    var_bias = dfdv ** 2 * window_variance(freqs, total, t_w, NOISE_F_LOW)
+    var_flicker = dfdv ** 2 * window_variance(freqs, flicker, t_w, NOISE_F_LOW) / 3
+    var_white = f_a ** 2 * t_w * (gm / ip) ** 2 * white / 2
+    rep_bias = dfdv ** 2 * window_variance(freqs, total, t_w, NOISE_F_LOW, repeat=True)
+    rep_flicker = dfdv ** 2 * window_variance(freqs, flicker, t_w, NOISE_F_LOW, repeat=True) / 3
+    counts = math.sqrt(var_bias + var_flicker + var_white)
+    repeat = math.sqrt(rep_bias + rep_flicker + var_white)
+    per_k = s * t_w
+    print(f"f_khz = {f_a / 1e3:.4f}")
+    print(f"slope_pct_k = {100 * s / f_a:.4f}")
+    print(f"dfdv_khz_mv = {(dfdv / 1e6):.5f}")
+    print(f"gm_id_per_v = {gm / ip:.3f}")
+    print(f"bias_counts_rms = {math.sqrt(var_bias):.4f}")
+    print(f"own_flicker_counts_rms = {math.sqrt(var_flicker):.4f}")
+    print(f"own_white_counts_rms = {math.sqrt(var_white):.4f}")
+    print(f"noise_counts_rms = {counts:.4f}")
+    print(f"noise_c_rms = {counts / per_k:.5f}")
+    print(f"repeat_counts_rms = {repeat:.4f}")
+    print(f"repeat_c_rms = {repeat / per_k:.5f}")
+
+
+# The loop bench (benches/loop.sp): PG's two sides, and the tolerances of its readings
+LOOP_P5 = "@m.xdut.xptat.xp5.msky130_fd_pr__pfet_01v8[id]"
+LOOP_NCX = ("@m.xdut.xptat.xncxa.msky130_fd_pr__nfet_01v8_lvt[id]",
+            "@m.xdut.xptat.xncxb.msky130_fd_pr__nfet_01v8_lvt[id]")
+LOOP_KCL_TOL = 0.02      # share of the sink that XP5 and XNCX may leave unaccounted at PG
+LOOP_LINEAR_TOL = 0.02   # the two half steps' gains agree within this
+LOOP_HOLD_TOL = 1e-3     # the transient keeps the core current within 0.1% of the operating point
+
+
+def loop():
+    """PTAT loop gain at DC: the return ratio at PG, T = dI(XNCX) / dI(XP5) under a sink on PG.
+
+    The sweep is three closed-loop operating points with the sink at 0, d and 2d, in either
+    order. T is read
+    across the whole sweep and must agree between its two halves (small signal), the sink must
+    equal dI(XP5) - dI(XNCX) (nothing else on PG carries it), and the transient after the sweep
+    must hold the core current (no false operating point)."""
+    d = load("loop.txt")
+    order = sorted(range(len(d["i-sweep"])), key=lambda k: d["i-sweep"][k])
+    d = {name: [col[k] for k in order] for name, col in d.items()}
+    sink = d["i-sweep"]
+    if (len(sink) != 3 or not sink[2] > 0 or abs(sink[0]) > 1e-3 * sink[2]
+            or abs(2 * sink[1] - sink[2]) > 1e-3 * sink[2]):
+        raise NoReading(f"the sink sweep is {sink}, not 0, d, 2d")
+    icore = d["i(vmb)"]
+    for i in icore:
+        if not ICORE_BAND[0] <= i <= ICORE_BAND[1]:
+            raise NoReading(f"core current {i * 1e9:.1f} nA outside its band")
+    if max(d["v(xdut.xstart.t)"]) > KICK_OFF_V:
+        raise NoReading("the kick is on")
+    p5 = [abs(v) for v in d[LOOP_P5.lower()]]
+    ncx = [abs(a) + abs(b) for a, b in zip(*(d[n.lower()] for n in LOOP_NCX))]
+    dp, dx, ds = p5[2] - p5[0], ncx[2] - ncx[0], sink[2] - sink[0]
+    if dp <= 0:
+        raise NoReading("the sink on PG does not raise the reference unit's current")
+    unaccounted = (dp - dx - ds) / ds
+    if abs(unaccounted) > LOOP_KCL_TOL:
+        raise NoReading(f"{100 * unaccounted:.2f}% of the sink is not carried by XP5 and XNCX")
+    low = (ncx[1] - ncx[0]) / (p5[1] - p5[0])
+    high = (ncx[2] - ncx[1]) / (p5[2] - p5[1])
+    if abs(high - low) > LOOP_LINEAR_TOL:
+        raise NoReading(f"the half steps give {low:.4f} and {high:.4f}: not small signal")
+    hold = load("loop_hold.txt")["i(vmb)"]
+    if abs(hold[-1] / icore[0] - 1) > LOOP_HOLD_TOL:
+        raise NoReading(f"the core current moves from {icore[0] * 1e9:.3f} to {hold[-1] * 1e9:.3f} nA "
+                        "in the transient: a false operating point")
+    print(f"icore_na = {icore[0] * 1e9:.3f}")
+    print(f"icore_per_sink = {(icore[2] - icore[0]) / ds:.3f}")
+    print(f"unaccounted_pct = {100 * unaccounted:.4f}")
+    print(f"loop_gain = {dx / dp:.4f}")
+
+
 BENCHES = {"oppoint": oppoint, "typ": typ, "osc": osc, "trim": trim, "power": power, "startup": startup, "brownout": brownout,
-           "lshift": lshift, "leakage": leakage,
+           "lshift": lshift, "leakage": leakage, "noise": noise, "loop": loop,
            "supply": lambda: shift_bench("step", STEP_BEFORE, STEP_END, STEP_AFTER, False),
            "ripple": lambda: shift_bench("ripple", RIPPLE_BEFORE, RIPPLE_ON, RIPPLE_AFTER, True)}
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Tests of benches/kt_read.py
 
+import math
 import os
 import re
 import shutil
@@ -557,6 +558,184 @@ def supply_bench_unsettled_windows_either_order():
                     {"v(osc)": pulses(starts, 1e-6), "v(vreg)": constant(VREG),
                      "i(vmb)": constant(ICORE)})
         expect_figures("supply", folder, {"shift_c": 0.0})
+
+
+# Noise and loop benches
+
+def write_rows(path, names, rows):
+    """A wrdata file of the given rows under the given names."""
+    with open(path, "w") as fh:
+        fh.write(" " + " ".join(f"{name:<17}" for name in names) + "\n")
+        for row in rows:
+            fh.write(" " + " ".join(f"{x: .10e} " for x in row) + "\n")
+
+
+@test
+def window_variance_of_white_and_flicker():
+    freqs = [1e-4 * 10 ** (k / 20) for k in range(20 * 11 + 1)]
+    for t_w in (kt.NOISE_WINDOW, 2 * kt.NOISE_WINDOW):
+        white = [1.0] * len(freqs)
+        close(kt.window_variance(freqs, white, t_w, 1e-3), t_w / 2, 5e-3 * t_w / 2, "white variance")
+        close(kt.window_variance(freqs, white, t_w, 1e-3, repeat=True), t_w / 2, 5e-3 * t_w / 2,
+              "white repeat variance")
+        # flicker: the Allan variance of 1/f frequency noise is 2 ln2 h, whatever the lowest frequency
+        flicker = [1.0 / f for f in freqs]
+        want = 2 * math.log(2) * t_w ** 2
+        close(kt.window_variance(freqs, flicker, t_w, 1e-3, repeat=True), want, 1e-2 * want,
+              "flicker repeat variance")
+
+
+@test
+def window_variance_refuses_bad_grids():
+    freqs = [10 ** (k / 10) for k in range(-30, 71)]
+    no_reading(kt.window_variance, freqs, [1.0] * len(freqs), kt.NOISE_WINDOW, 1e-4)
+    no_reading(kt.window_variance, freqs, [1.0] * 50 + [0.0] + [1.0] * 50, kt.NOISE_WINDOW, 1e-2)
+    no_reading(kt.window_variance, freqs[::-1], [1.0] * len(freqs), kt.NOISE_WINDOW, 1e-2)
+
+
+@test
+def load_point_one_row():
+    with tempfile.TemporaryDirectory() as folder:
+        path = os.path.join(folder, "op.txt")
+        write_rows(path, ["vreg", "v(vreg)", "i(vmb)"], [[0.9, 0.9, 1.4e-7]])
+        got = kt.load_point(path)
+        close(got["i(vmb)"], 1.4e-7, 1e-18, "operating point current")
+        write_rows(path, ["vreg", "i(vmb)"], [[0.9, 1.4e-7], [0.9, 1.5e-7]])
+        no_reading(kt.load_point, path)
+        with open(path, "w") as fh:
+            fh.write(" vreg i(vmb)\n 0.9 1.4e-7x\n")
+        no_reading(kt.load_point, path)
+        no_reading(kt.load_point, os.path.join(folder, "missing.txt"))
+
+
+NOISE_DIODE = kt.NOISE_DIODE
+NOISE_GM, NOISE_ID = 3.2e-7, 2.3e-8
+
+
+def noise_run(folder, f_before=250e3, f_after=254e3, dv=1e-3, spec=(2e-6, 1e-7, 2e-7),
+              current=ICORE):
+    """A noise run: the held operating point, a white spectrum of (total, diode flicker, diode
+    white) in V/sqrt(Hz), the step run with f and Vsg moving at 275 us, and the slope runs."""
+    names = ["vreg", f"@{NOISE_DIODE}[gm]", f"@{NOISE_DIODE}[id]", "v(vreg)",
+             "v(xdut.xring.pb)", "i(vmb)", "v(xdut.xstart.t)"]
+    write_rows(os.path.join(folder, "noise_op.txt"), names,
+               [[VREG, NOISE_GM, -NOISE_ID, VREG, 0.45, current, 1e-8]])
+    freqs = [1e-2 * 10 ** (k / 20) for k in range(20 * 9 + 1)]
+    write_rows(os.path.join(folder, "noise_spec.txt"),
+               ["frequency", "onoise_spectrum", f"onoise.{NOISE_DIODE}.1overf",
+                f"onoise.{NOISE_DIODE}.id"], [[f, *spec] for f in freqs])
+    starts = periodic(f_before, 1e-6, 275e-6) + periodic(f_after, 275e-6 + 1 / f_before, 545e-6)
+    waves.write(os.path.join(folder, "noise_step.txt"), 545e-6,
+                {"v(osc)": pulses(starts, 1e-6), "v(vreg)": constant(VREG),
+                 "v(xdut.xring.pb)": pwl([(0, 0.45), (275e-6, 0.45), (276e-6, 0.45 - dv)]),
+                 "i(vmb)": constant(current)})
+    for temp in (30, 70):
+        waves.write(os.path.join(folder, f"slope_{temp}"), 274.2e-6,
+                    {"v(osc)": ring(trim_f(temp)), "i(vmb)": constant(ICORE)})
+
+
+def noise_expected(f_before=250e3, f_after=254e3, dv=1e-3, spec=(2e-6, 1e-7, 2e-7)):
+    t_w = kt.NOISE_WINDOW
+    dfdv = (f_after - f_before) / dv
+    var_bias = dfdv ** 2 * spec[0] ** 2 * t_w / 2
+    var_flicker = dfdv ** 2 * spec[1] ** 2 * t_w / 6
+    var_white = f_before ** 2 * t_w * (NOISE_GM / NOISE_ID) ** 2 * spec[2] ** 2 / 2
+    counts = math.sqrt(var_bias + var_flicker + var_white)
+    per_k = (trim_f(70) - trim_f(30)) / 40 * t_w
+    return {"f_khz": f_before / 1e3, "dfdv_khz_mv": dfdv / 1e6,
+            "bias_counts_rms": math.sqrt(var_bias), "own_white_counts_rms": math.sqrt(var_white),
+            "noise_counts_rms": counts, "noise_c_rms": counts / per_k}
+
+
+@test
+def noise_bench_known_answer():
+    with tempfile.TemporaryDirectory() as folder:
+        noise_run(folder)
+        want = noise_expected()
+        code, figures, out = run("noise", folder)
+        if code != 0:
+            raise AssertionError(f"noise exited {code}: {out.strip()[-300:]}")
+        for name, value in want.items():
+            got = figures.get(name)
+            if got is None or len(got) != 1:
+                raise AssertionError(f"noise printed {name} = {got}")
+            close(got[0], value, 5e-3 * value, f"noise {name}")
+        # twice the step in f with the same Vsg step: twice the bias noise
+        noise_run(folder, f_after=258e3)
+        code, figures, out = run("noise", folder)
+        close(figures["bias_counts_rms"][0], 2 * want["bias_counts_rms"],
+              1e-2 * want["bias_counts_rms"], "noise bias_counts_rms at twice the sensitivity")
+
+
+@test
+def noise_bench_refuses_bad_runs():
+    with tempfile.TemporaryDirectory() as folder:
+        noise_run(folder, dv=-1e-3)
+        expect_no_figure("noise", folder, "both must rise")
+        noise_run(folder, f_after=246e3)
+        expect_no_figure("noise", folder, "both must rise")
+        noise_run(folder, current=1e-9)
+        expect_no_figure("noise", folder, "core current")
+        noise_run(folder)
+        shutil.copy(os.path.join(CASES, "garbled_number.txt"), os.path.join(folder, "noise_spec.txt"))
+        expect_no_figure("noise", folder)
+        noise_run(folder)
+        os.remove(os.path.join(folder, "noise_op.txt"))
+        expect_no_figure("noise", folder, "not written")
+        noise_run(folder)
+        with open(os.path.join(folder, "noise_spec.txt")) as fh:
+            lines = fh.readlines()
+        with open(os.path.join(folder, "noise_spec.txt"), "w") as fh:
+            fh.writelines(lines[:-40])
+        expect_no_figure("noise", folder, "grid ends")
+
+
+def loop_run(folder, gain=0.8, extra=0.0, dead=None, hold_shift=0.0, bend=0.0, descending=True):
+    """A loop run: the sink at 0, 20 and 40 pA with XP5 and XNCX moving as a loop of this gain.
+    extra is a share of the sink taken by something else, bend a change of gain in the upper half."""
+    names = ["i-sweep", "i(vmb)", "v(xdut.pg)", "v(xdut.xstart.t)", kt.LOOP_P5, *kt.LOOP_NCX]
+    p5, ncx = 9.86e-9, 9.86e-9
+    rows = []
+    for k, sink in enumerate((0.0, 20e-12, 40e-12)):
+        if k:
+            g = gain + (bend if k == 2 else 0.0)
+            step = (1 - extra) * 20e-12 / (1 - g)
+            p5, ncx = p5 + step, ncx + g * step
+        icore = 0.4e-9 if dead == k else 101e-9 + 50 * sink
+        rows.append([sink, icore, 0.8 - 1e7 * sink, 2e-8, p5, ncx / 2, ncx / 2])
+    write_rows(os.path.join(folder, "loop.txt"), names, rows[::-1] if descending else rows)
+    write_rows(os.path.join(folder, "loop_hold.txt"), ["time", "i(vmb)", "v(xdut.xstart.t)"],
+               [[k * 1e-6, 101e-9 * (1 + hold_shift * k / 50), 2e-8] for k in range(51)])
+
+
+@test
+def loop_bench_known_answer_either_order():
+    with tempfile.TemporaryDirectory() as folder:
+        for gain in (0.8, 0.5):
+            for descending in (True, False):
+                loop_run(folder, gain=gain, descending=descending)
+                expect_figures("loop", folder, {"loop_gain": gain, "icore_per_sink": 50.0,
+                                                "icore_na": 101.0, "unaccounted_pct": 0.0},
+                               tol=2e-3)
+
+
+@test
+def loop_bench_refuses_bad_runs():
+    with tempfile.TemporaryDirectory() as folder:
+        loop_run(folder, extra=0.1)
+        expect_no_figure("loop", folder, "not carried")
+        loop_run(folder, dead=2)
+        expect_no_figure("loop", folder, "core current")
+        loop_run(folder, hold_shift=2e-3)
+        expect_no_figure("loop", folder, "false operating point")
+        loop_run(folder, bend=0.05)
+        expect_no_figure("loop", folder, "not small signal")
+        loop_run(folder)
+        os.remove(os.path.join(folder, "loop_hold.txt"))
+        expect_no_figure("loop", folder, "not written")
+        loop_run(folder)
+        shutil.copy(os.path.join(CASES, "garbled_number.txt"), os.path.join(folder, "loop.txt"))
+        expect_no_figure("loop", folder)
 
 
 def main():
