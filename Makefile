@@ -30,7 +30,7 @@ test: rtl-test cosim layout
 
 # The tests of benches/kt_read.py on synthetic waveforms; make test runs them after rtl-test.
 .PHONY: read-test
-test: read-test
+test: read-test flow-test
 read-test:
 	python3 tests/test_kt_read.py
 

@@ -1,15 +1,4 @@
-// kt_ctrl_tb: RTL bench of kt_ctrl (Icarus: iverilog -g2012).
-//
-// Two instances share the inputs: WINDOW 8 (transistor runs) and WINDOW 256 (product).
-// Every expected value comes from the edges this bench makes, by the rule:
-//   e_s  = the third CLK32K rising edge after a START rising edge (the window opens there);
-//          a START edge before e_s of a pending request merges with it (e_s is kept);
-//   COUNT = min(4095, OSC rising edges in (t(e_s), t(e_s + WINDOW)]);
-//   DONE rises at edge e_s + WINDOW + 2, exactly once, and holds with COUNT until the next START;
-//   START and RST_N clear COUNT and DONE at once, without any clock or OSC edge.
-// No OSC edge may fall on a CLK32K edge (the bench counts such a coincidence as a failure).
-// The run is bounded by CLK32K cycles. It prints one line per check group and ends with
-// exactly one line "failures = N".
+// kt_ctrl RTL testbench
 
 `timescale 1ns / 1ps
 
@@ -59,8 +48,8 @@ module kt_ctrl_tb;
     end
   end
 
-  // OSC: period osc_per while osc_run, else held at osc_idle. Every rising edge is counted,
-  // however it is made.
+  // OSC source: period osc_per (ns) while osc_run, else held at osc_idle. Every OSC edge of
+  // the bench comes from this block, and every rising edge is counted, however it is made.
   real osc_per  = 5000.0;
   bit  osc_run  = 1'b0;
   bit  osc_idle = 1'b0;
@@ -101,7 +90,56 @@ module kt_ctrl_tb;
     c256_done = count256;
   end
 
+  // ------------------------------------------------------------------ unknown outputs
+  // Sample both instances' COUNT and DONE from the power-up reset on, 1 ps after every CLK32K
+  // and OSC edge and every XSTEP ns. Each sample with an X or Z bit is a failure.
+  localparam real XSTEP = 20.0;
+  bit powered  = 1'b0;
+  int samples  = 0;
+  int unknowns = 0;
+
+  task automatic sample_outputs();
+    samples = samples + 1;
+    if ((^{count8, done8, count256, done256}) === 1'bx) begin
+      unknowns = unknowns + 1;
+      failures = failures + 1;
+      if (unknowns <= 5)
+        $display("  FAIL unknown output at %0.3f ns: W8 COUNT %b DONE %b, W256 COUNT %b DONE %b",
+                 $realtime, count8, done8, count256, done256);
+    end
+  endtask
+
+  always @(CLK32K or OSC)
+    if (powered) #(0.001) sample_outputs();
+
+  initial begin
+    wait (powered);
+    forever #(XSTEP) sample_outputs();
+  end
+
+  // ------------------------------------------------------------------ clear releases
+  kt_ctrl_release_check #(.WINDOW(8)) release8 (
+      .enable(powered), .CLK32K(CLK32K), .OSC(OSC), .START(START), .RST_N(RST_N),
+      .req_rst_n(dut8.req_rst_n), .clr_n(dut8.clr_n), .go(dut8.go), .req(dut8.req),
+      .req_s1(dut8.req_s1), .req_s2(dut8.req_s2), .req_s3(dut8.req_s3), .stuck(dut8.stuck),
+      .gate(dut8.gate), .wcnt(dut8.wcnt), .tail1(dut8.tail1), .tail2(dut8.tail2),
+      .done_q(dut8.done_q), .gate_s1(dut8.gate_s1), .gate_s2(dut8.gate_s2), .ring(dut8.ring));
+  kt_ctrl_release_check #(.WINDOW(256)) release256 (
+      .enable(powered), .CLK32K(CLK32K), .OSC(OSC), .START(START), .RST_N(RST_N),
+      .req_rst_n(dut256.req_rst_n), .clr_n(dut256.clr_n), .go(dut256.go), .req(dut256.req),
+      .req_s1(dut256.req_s1), .req_s2(dut256.req_s2), .req_s3(dut256.req_s3),
+      .stuck(dut256.stuck), .gate(dut256.gate), .wcnt(dut256.wcnt), .tail1(dut256.tail1),
+      .tail2(dut256.tail2), .done_q(dut256.done_q), .gate_s1(dut256.gate_s1),
+      .gate_s2(dut256.gate_s2), .ring(dut256.ring));
+
   // ------------------------------------------------------------------ model
+  // Every expected value comes from the edges this bench makes:
+  //   e_s = the third CLK32K rising edge after a START rising edge (the window opens there);
+  //         a START edge before e_s of a pending request merges with it (e_s is kept);
+  //   COUNT = min(4095, OSC rising edges in (t(e_s), t(e_s + WINDOW)]);
+  //   DONE rises at edge e_s + WINDOW + 2, exactly once, and holds with COUNT until the next
+  //   START; START and RST_N clear COUNT and DONE at once, without any clock or OSC edge.
+  // No OSC edge may fall on a CLK32K edge (the bench counts such a coincidence as a failure).
   int es = -1;                          // edge at which the pending or running window opened
 
   function automatic int expect_count(int w);
@@ -173,6 +211,20 @@ module kt_ctrl_tb;
     check_conv(name);
   endtask
 
+  // Run one conversion at khz and check COUNT against f x window within one count as well.
+  task automatic run_rate(input real khz);
+    string name;
+    real   x8, x256;
+    name = $sformatf("rate %0.0f kHz", khz);
+    run_conv(name, 1.0e6 / khz);
+    x8   = 1.0e6 / osc_per * 8.0 / 32.768;
+    x256 = 1.0e6 / osc_per * 256.0 / 32.768;
+    check({name, ": W8 COUNT within 1 of f x window"}, count8 >= x8 - 1.0 && count8 <= x8 + 1.0);
+    check({name, ": W256 COUNT within 1 of f x window"},
+          count256 >= x256 - 1.0 && count256 <= x256 + 1.0);
+    $display("%-34s f x window: W8 %0.2f, W256 %0.2f", name, x8, x256);
+  endtask
+
   // ------------------------------------------------------------------ cases
   initial begin
     int f0;
@@ -180,6 +232,7 @@ module kt_ctrl_tb;
 
     // Reset, OSC running: nothing happens without START.
     #(1.0) RST_N = 1'b0;
+    powered = 1'b1;
     osc_per = 5000.0;
     osc_run = 1'b1;
     wait_edge(3, 3000.0);
@@ -193,6 +246,14 @@ module kt_ctrl_tb;
     run_conv("normal 3.3 us", 3300.0);
     run_conv("normal 5.0 us", 5000.0);
     run_conv("normal 9.7 us", 9700.0);
+
+    // COUNT against f x window over the ring's range, 170 to 500 kHz.
+    run_rate(170.0);
+    run_rate(173.0);
+    run_rate(250.0);
+    run_rate(326.0);
+    run_rate(400.0);
+    run_rate(500.0);
 
     // Dead ring (R10): after a count, OSC stops high; DONE and COUNT hold; START clears
     // COUNT with no OSC edge; the conversion reads 0 and DONE rises.
@@ -307,9 +368,121 @@ module kt_ctrl_tb;
     run_conv("after reset", 3300.0);
 
     check("no OSC edge fell on a CLK32K edge", coincide == 0);
-    $display("checks = %0d, CLK32K cycles = %0d", checks, nclk);
+    $display("%-34s %0d of %0d samples", "unknown COUNT or DONE", unknowns, samples);
+    release8.summary("clear releases W8");
+    release256.summary("clear releases W256");
+    failures = failures + release8.failures + release256.failures;
+    $display("%0d checks over %0d CLK32K cycles", checks, nclk);
     $display("failures = %0d", failures);
     $finish(0);
   end
+
+endmodule
+
+// Clear release checker
+
+// Checks that each flop's D is at its reset value (0) when its clear releases. A release that
+// falls in the same time step as a clock edge was launched by that edge, so D is taken as it was
+// just before the edge. The req flop's D is tied high, so for it the checker only makes sure
+// that no START edge comes in the same time step as its release.
+module kt_ctrl_release_check #(
+    parameter int WINDOW = 8
+) (
+    input logic        enable,
+    input logic        CLK32K,
+    input logic        OSC,
+    input logic        START,
+    input logic        RST_N,
+    input logic        req_rst_n,
+    input logic        clr_n,
+    input logic        go,
+    input logic        req,
+    input logic        req_s1,
+    input logic        req_s2,
+    input logic        req_s3,
+    input logic        stuck,
+    input logic        gate,
+    input logic [7:0]  wcnt,
+    input logic        tail1,
+    input logic        tail2,
+    input logic        done_q,
+    input logic        gate_s1,
+    input logic        gate_s2,
+    input logic [11:0] ring
+);
+
+  localparam logic [7:0] WLAST = 8'(WINDOW - 1);
+
+  int failures     = 0;
+  int rst_releases = 0;
+  int clr_releases = 0;
+  int req_releases = 0;
+
+  // Next state of each flop
+  logic        last;
+  logic [3:0]  d_rst;                   // stuck, req_s3, req_s2, req_s1 (cleared by RST_N)
+  logic [11:0] d_clr;                   // done_q, tail2, tail1, gate, wcnt (cleared by clr_n)
+  logic [13:0] d_osc;                   // ring, gate_s2, gate_s1 (cleared by clr_n)
+
+  assign last  = gate && (wcnt == WLAST);
+  assign d_rst = {req_s1 & req_s2 & req_s3, req_s2, req_s1, req};
+  assign d_clr = {done_q | tail2, tail1, last, go | (gate & ~last),
+                  go ? 8'd0 : (gate ? wcnt + 8'd1 : wcnt)};
+  assign d_osc = {(gate_s2 && ring != 12'hFFF) ? ring + 12'd1 : ring, gate_s1, gate};
+
+  // Keep D as it was before each clock edge
+  realtime     t_clk = -1.0, t_osc = -1.0, t_start = -1.0;
+  logic [3:0]  pre_rst;
+  logic [11:0] pre_clr;
+  logic [13:0] pre_osc;
+
+  always @(posedge CLK32K) begin
+    t_clk   = $realtime;
+    pre_rst = d_rst;
+    pre_clr = d_clr;
+  end
+
+  always @(posedge OSC) begin
+    t_osc   = $realtime;
+    pre_osc = d_osc;
+  end
+
+  always @(posedge START) t_start = $realtime;
+
+  task automatic expect_zero(input string what, input logic [13:0] d);
+    if (d !== 14'd0) begin
+      failures = failures + 1;
+      $display("  FAIL %s: D = %b at the release, %0.3f ns (W%0d)", what, d, $realtime, WINDOW);
+    end
+  endtask
+
+  // Check every release
+  always @(posedge RST_N)
+    if (enable) begin
+      rst_releases = rst_releases + 1;
+      expect_zero("RST_N release, req_s1..3 and stuck", 14'(t_clk == $realtime ? pre_rst : d_rst));
+    end
+
+  always @(posedge clr_n)
+    if (enable) begin
+      clr_releases = clr_releases + 1;
+      expect_zero("clr_n release, CLK32K flops", 14'(t_clk == $realtime ? pre_clr : d_clr));
+      expect_zero("clr_n release, OSC flops", t_osc == $realtime ? pre_osc : d_osc);
+    end
+
+  always @(posedge req_rst_n)
+    if (enable) begin
+      req_releases = req_releases + 1;
+      if (t_start == $realtime) begin
+        failures = failures + 1;
+        $display("  FAIL START edge on the release of req's clear at %0.3f ns (W%0d)",
+                 $realtime, WINDOW);
+      end
+    end
+
+  task automatic summary(input string name);
+    $display("%-34s RST_N %0d, clr_n %0d, req %0d, %0d failed", name, rst_releases,
+             clr_releases, req_releases, failures);
+  endtask
 
 endmodule

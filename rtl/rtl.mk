@@ -3,8 +3,12 @@
 #
 #   make rtl-test   Icarus bench of kt_ctrl (WINDOW 8 and 256); prints "failures = N"
 #   make cosim      build/kt_cosim.so for ngspice's d_cosim (Verilator, WINDOW 8)
+#   make flow       kt_ctrl (WINDOW 256) through the stock flow on sky130hd; prints its slack
+#   make flow-test  tests of the flow bench's figure script
 
-RTL_BUILD    ?= build/rtl
+# signoff runs the bench once for each corner of its row, side by side, so each of those runs
+# builds in its own folder.
+RTL_BUILD    ?= build/rtl$(if $(SIGNOFF_CORNER),/$(SIGNOFF_CORNER))
 COSIM_BUILD  ?= build/cosim
 COSIM_WINDOW ?= 8
 VLNGGEN      ?= /usr/local/share/ngspice/scripts/vlnggen
@@ -12,7 +16,7 @@ IVERILOG     ?= iverilog
 VVP          ?= vvp
 NGSPICE      ?= ngspice
 
-.PHONY: rtl-test cosim
+.PHONY: rtl-test cosim flow flow-test
 
 rtl-test: $(RTL_BUILD)/kt_ctrl_tb.vvp
 	$(VVP) -n $<
@@ -35,3 +39,10 @@ build/kt_cosim.so: rtl/kt_cosim.sv rtl/kt_ctrl.sv
 	  || { tail -30 vlnggen.log; exit 1; }
 	@test -f $(COSIM_BUILD)/kt_cosim.so || { tail -30 $(COSIM_BUILD)/vlnggen.log; exit 1; }
 	cp $(COSIM_BUILD)/kt_cosim.so $@
+
+# The flow writes under build/flow and never into $(FLOW_HOME).
+flow:
+	bash flow/run.sh
+
+flow-test:
+	python3 flow/test_flow_figures.py
