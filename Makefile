@@ -57,3 +57,4 @@ clean:
 	rm -rf build
 
 include rtl/rtl.mk
+include model/model.mk

@@ -18,8 +18,17 @@ NGSPICE      ?= ngspice
 
 .PHONY: rtl-test cosim flow flow-test
 
-rtl-test: $(RTL_BUILD)/kt_ctrl_tb.vvp
-	$(VVP) -n $<
+# The bench of kt_ctrl alone, then conversions on the timed core model at each corner, with the
+# parameters that `make model-params` fitted from the block benches (model/params/CORNER).
+MODEL_CORNERS := tt ss ff sf fs
+
+rtl-test: $(RTL_BUILD)/kt_ctrl_tb.vvp $(foreach c,$(MODEL_CORNERS),$(RTL_BUILD)/kt_model_tb_$(c).vvp)
+	bash rtl/rtl_test.sh $(RTL_BUILD) $(MODEL_CORNERS)
+
+$(RTL_BUILD)/kt_model_tb_%.vvp: model/kt_core_model.sv model/kt_model_tb.sv rtl/kt_ctrl.sv model/params/%/kt_model_params.svh
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -I model/params/$* -s kt_model_tb -o $@ \
+	  model/kt_core_model.sv model/kt_model_tb.sv rtl/kt_ctrl.sv
 
 $(RTL_BUILD)/kt_ctrl_tb.vvp: rtl/kt_ctrl.sv rtl/kt_ctrl_tb.sv
 	@mkdir -p $(@D)
