@@ -95,8 +95,11 @@ Attempts at rows that are still unmet are in ``doc/attempts.md``, and design fai
    * - R12
      - The model as planned cannot reach 0.5%.
      - high
-     - f(IU, VREG, T) on a ring bench; VREG with its load.
-     - Row model_error. Not built yet.
+     - f(IU, VREG, T) fitted on a ring bench with the level shifter on RO, VREG(T, VDD,
+       I_load) with the load swept, and the f, I_load, VREG fixed point solved in the model.
+     - Row model_error (``signoff sim signoff/kavel_therm.toml model --corner
+       tt,ss,ff,sf,fs``, against the extracted core at six temperatures a corner): -0.201%
+       (ff, 85 degC) to -0.002% (sf, 70 degC). Own row model_vreg: -0.205 to +0.189 mV. Gone.
    * - R13
      - The ripple row passed only because its window opened 200 us after the ripple: the ring
        rose 0.28% within 20 us of the onset.
@@ -169,13 +172,26 @@ Attempts at rows that are still unmet are in ``doc/attempts.md``, and design fai
    * - R21
      - Block benches on the schematic cannot carry the ring's extracted wiring.
      - high
-     - The model's ring bench adds the extracted capacitance of the ring's nets.
-     - Row model_error. Not built yet.
+     - The model's ring bench reads every wiring capacitor of the extraction on the ring's and
+       the level shifter's nets and adds it to the schematic ring.
+     - The model bench prints added_ff = 33.98 fF on N1, N2 and RO (166.0 fF on all those nets)
+       beside error_pct; without them the ring bench read 277.1 kHz against the core's 229.4 kHz
+       at tt, 30 degC. Fault model_ring_unit (one starve pfet doubled in the schematic only)
+       moves the model by +11.4 to +12.5% and fails model_error. Gone.
    * - R22
      - The flow's default constraints time unrelated clocks against each other.
      - high
-     - Asynchronous clock groups, bounded synchronisers, a false path from OSC to COUNT.
-     - Rows logic_setup_slack and logic_hold_slack. Not built yet.
+     - START and OSC in asynchronous clock groups; the crossings with CLK32K cut path by path,
+       because a clock group with CLK32K also removes the synchroniser bounds; each
+       synchroniser's first stage bounded to 5 ns with ``set_max_delay -ignore_clock_latency``
+       (OpenSTA has no ``-datapath_only``); OSC to COUNT and RST_N false paths, with their
+       reasons in ``flow/kt_ctrl.sdc``.
+     - Rows logic_setup_slack (3.478 ns, slow), logic_hold_slack (0.205 ns, fast) and
+       logic_routed (0) by ``signoff sim signoff/kavel_therm.toml flow``. The RTL bench checks
+       every flop's D at each release of its clear (RST_N twice, clr_n and req 28 times each an
+       instance). The capture flop of START has its D tied high, so for it the bench checks
+       only that no START edge falls on the release, and the datasheet gives the host its rule
+       for START. Gone.
    * - S1
      - A trim linear in 1/N for a frequency law that is near linear in T.
      - high

@@ -241,3 +241,43 @@ and went back to 4 x 4 um once the drawn wiring added 8 to 21 fF a stage (doc/at
   the shared object that vlnggen writes, `>` in a control-section `let`, a false alarm about a
   missing Liberty in Yosys) were kept outside the repository and lost with that machine; they
   are not reconstructed here. The RTL bench (`make rtl-test`) checks the fixed behaviour.
+- **The RTL bench's closing line read as a garbled figure.** `checks = 162, CLK32K cycles = 6242`
+  has the form of a figure, and signoff read it as `checks` with no value. Fix: the line reads
+  `162 checks over 6242 CLK32K cycles`.
+- **Two RTL bench runs built into one folder.** signoff runs a bench once for each corner of its
+  rows, side by side, and the runs shared `build/rtl`. Fix: each run builds in
+  `build/rtl/$SIGNOFF_CORNER`.
+
+## kt_ctrl flow
+- **Four of five flow runs failed.** The flow bench, like the RTL bench, runs once for each corner
+  of its rows at the same time, and the runs shared `build/flow`. Fix: each run has its own
+  folder, `build/flow/$SIGNOFF_CORNER`.
+- **`set_max_delay -datapath_only` is not OpenSTA's.** It stopped the SDC with error 563. Fix:
+  `set_max_delay -ignore_clock_latency` with a `set_false_path -hold` on the same crossing.
+- **An asynchronous clock group with CLK32K removed the synchroniser bounds.** With all three
+  clocks in `set_clock_groups -asynchronous`, `report_checks -to req_s1/D` found no path: the
+  group makes the crossing false, which outranks the max delay. Fix: only START and OSC are a
+  group, and the crossings with CLK32K are cut path by path.
+- **Clears went untimed.** OpenSTA leaves preset and clear arcs out by default, so the release of
+  `clr_n` through `ack` had no recovery or removal check. Fix: `flow/preset_clear.tcl` turns them
+  on in every step of the flow and in the slack script.
+
+## Model
+- **The rail fit missed by 0.37 mV over a wide load range.** The follower leaves weak inversion as
+  its load grows, so one slope in ln(I_load) does not hold from half to twice the ring's load.
+  Fix: the slope depends on the load (n = n0 + n1 t + n2 ln(I_load / 80 nA)), and the fit spans
+  0.75 to 1.33 times the ring's own load.
+- **The ring's load fit missed a point by 0.39% at sf.** The charge drawn each period depends on
+  VREG with a coefficient that changes with temperature. Fix: the VREG term has a temperature
+  term.
+- **The ring bench without the drawn wiring ran 21% fast.** At tt, 30 degC the schematic ring
+  bench read 277.1 kHz against the extracted core's 229.4 kHz. Fix: the bench adds every wiring
+  capacitor of the extraction on the ring's and the level shifter's nets, 34.0 fF on N1, N2 and
+  RO and 166 fF in all, and the model then reads 229.25 kHz.
+
+## Loop and noise benches
+- **A source into PG found the dead operating point.** The loop bench's DC sweep first went to
+  -20 pA on PG, where the solver landed on PG at 1.11 V and 0.4 nA. Fix: the sweep only sinks
+  (40, 20 and 0 pA), and the reader rejects a dead point.
+- **The held ring's operating point did not converge for .noise.** Fix: `itl1=2000` and the
+  sparse solver, which `.noise` needs anyway because KLU breaks it.
