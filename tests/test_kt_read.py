@@ -15,23 +15,14 @@ CASES = os.path.join(ROOT, "tests", "cases")
 KT_READ = os.path.join(ROOT, "benches", "kt_read.py")
 sys.path[:0] = [os.path.join(ROOT, "benches"), CASES]
 
+import check  # noqa: E402
+from check import close, fails, test  # noqa: E402
 import kt_read as kt  # noqa: E402
 import waves  # noqa: E402
 from waves import constant, crossing, periodic, pulses, pwl  # noqa: E402
 
-TESTS = []
 ICORE = 140e-9
 VREG = 0.92
-
-
-def test(fn):
-    TESTS.append(fn)
-    return fn
-
-
-def close(got, want, tol, what):
-    if not abs(got - want) <= tol:
-        raise AssertionError(f"{what} is {got!r}, expected {want!r} within {tol:g}")
 
 
 def no_reading(fn, *args):
@@ -40,14 +31,6 @@ def no_reading(fn, *args):
     except kt.NoReading:
         return
     raise AssertionError(f"{fn.__name__} gave a reading")
-
-
-def fails(fn, *args):
-    try:
-        fn(*args)
-    except Exception:
-        return
-    raise AssertionError(f"{fn.__name__} did not fail")
 
 
 def ring(freq, first=1e-6, end=274.2e-6, duty=0.5):
@@ -739,18 +722,7 @@ def loop_bench_refuses_bad_runs():
 
 
 def main():
-    passed = failed = 0
-    for fn in TESTS:
-        try:
-            fn()
-        except Exception as e:
-            failed += 1
-            print(f"FAIL {fn.__name__}: {type(e).__name__}: {e}", flush=True)
-        else:
-            passed += 1
-            print(f"ok   {fn.__name__}", flush=True)
-    print(f"{passed} passed, {failed} failed")
-    return 1 if failed else 0
+    return 1 if check.run() else 0
 
 
 if __name__ == "__main__":

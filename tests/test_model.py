@@ -12,30 +12,12 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
 sys.path[:0] = [os.path.join(ROOT, "model"), os.path.join(ROOT, "benches")]
 
+import check  # noqa: E402
+from check import close, fails, test  # noqa: E402
 import fit  # noqa: E402
 import kt_read  # noqa: E402
 import model_bench as bench  # noqa: E402
 import model_sweep as sweep  # noqa: E402
-
-TESTS = []
-
-
-def test(fn):
-    TESTS.append(fn)
-    return fn
-
-
-def close(got, want, tol, what):
-    if not abs(got - want) <= tol:
-        raise AssertionError(f"{what} is {got!r}, expected {want!r} within {tol:g}")
-
-
-def fails(fn, *args, kind=Exception):
-    try:
-        fn(*args)
-    except kind:
-        return
-    raise AssertionError(f"{fn.__name__} did not fail")
 
 
 def case(name):
@@ -269,15 +251,7 @@ def reading_formula():
 
 
 def main():
-    failures = 0
-    for fn in TESTS:
-        try:
-            fn()
-            print(f"pass  {fn.__name__}")
-        except Exception as error:
-            failures += 1
-            print(f"FAIL  {fn.__name__}: {type(error).__name__}: {error}")
-    print(f"{len(TESTS) - failures} passed, {failures} failed")
+    failures = check.run()
     print(f"failures = {failures}")
     return 1 if failures else 0
 
