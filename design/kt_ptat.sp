@@ -3,9 +3,9 @@
 .subckt kt_ptat VDDB VSS IU_RAIL IU_RING PG NG
 
 * Ratios are separate unit instances, never m, so that each unit draws its own mismatch.
-* The loop gain sits near 1 at the design point, so the loop settles in about 150 us after a
-* kick. IU moves about 0.01%/pA with stray current on PG and 9%/mV with VX - VY, so junction
-* area on PG, VX and VY is kept small.
+* Moderate inversion in pair A holds the loop gain under 1 at the design point, so the loop is
+* stable but settles slowly after a kick. IU moves about 0.01%/pA with stray current on PG and
+* 9%/mV with VX - VY, so junction area on PG, VX and VY is kept small.
 
 * pair A: S1/S2 = 2, IU set here
 * Each unit is two W 1.65 L 20 devices in series, because the models stop at L 20.
