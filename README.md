@@ -31,40 +31,10 @@ The datasheet, `doc/datasheet.md`, is the integrator's guide: pins, operating co
 electrical table at every corner with its runs, the trim procedure and reading formula, START
 and DONE timing, resolution, noise, stability, start-up and the integration notes.
 
-## Set-up
-
-The project needs ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD with the flow in
-`FLOW_HOME`, Magic, Netgen, KLayout, the SKY130 kit under `PDK_ROOT`, and **signoff**, the
-sign-off tool that judges every row of the specification. The last line of `signoff run` is the
-verdict: only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all that failed is on the
-pending list, `signoff/pending`.
-
-    make typ     # the whole sensor at 27 degC (extracted kt_core + kt_ctrl in d_cosim): frequency, core current, count
-    make test    # the RTL and model benches, the measurement tests, the flow, then signoff run on the three configurations
-
-| configuration | kind | what it judges |
-|---|---|---|
-| `signoff/kavel_therm.toml` | models | every row of the specification (locked limits `signoff/kavel_therm.limits.toml`) on the extracted core, the model bench and the flow |
-| `signoff/kavel_therm_dc.toml` | models | the DC rows (headroom, leakage, level-shifter ratio, PTAT loop gain) and the noise estimate on the schematic, since a capacitance-only extraction moves no DC operating point |
-| `signoff/kt_core.toml` | analog | DRC, LVS and extraction of the drawn core, its ring frequency and the layout fault; its capm row is pending with a tool reason, and `make test` runs `layout/capm_check.py` itself |
-
-Other targets:
-
-| command | what it does |
-|---|---|
-| `make model-sweep CORNER=ss` | fits the model at one corner, then one full conversion a degree from 0 to 85 degC with the two-point trim; prints each count, reading and error and the largest error |
-| `make model-params CORNER=ss` | refits `model/params/CORNER/kt_model_params.svh` from the block benches |
-| `make flow` | `kt_ctrl` through the stock OpenROAD flow (`flow/run.sh`), slack at the slow and fast corners |
-| `make sweep-temp CORNER=ss VDD=1.62` | frequency at the six temperatures and 20 degC, the slope and the trim errors at one corner |
-| `make ripple`, `make signoff` | the ripple bench; `signoff run` on the three configurations |
-| `make layout`, `make extract`, `make capm` | the GDS of kt_core from `layout/kt_core.tcl`, its extracted netlist, the capm rules |
-| `/usr/bin/python3 doc/plots.py build/signoff/kavel_therm build/model_sweep doc` | the datasheet's plots from a CI run and the model sweeps |
-
-CI is `.ci/run`.
-
 ## Results
 
-Each row at its worst corner, from three views of the same circuit:
+Every row is judged by **signoff**, the project's sign-off tool (see Set-up); only
+**SIGNOFF PASS** is signed off. Each row at its worst corner, from three views of the same circuit:
 
 - model: the model bench (`signoff sim signoff/kavel_therm.toml model --corner C`) and
   `make model-sweep CORNER=C`, at the five corners, nominal;
@@ -116,6 +86,37 @@ What is not met is in `signoff/pending`; the attempts at unmet rows are in `doc/
 design failures in `doc/failures.md`, the crossing-corner runs in `doc/crossings.md`, every
 conversion of the model sweeps in `doc/model_sweep.md`, and the design review's findings, each
 with the run that covers it, in `doc/design_review.rst`.
+
+## Set-up
+
+The project needs ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD with the flow in
+`FLOW_HOME`, Magic, Netgen, KLayout, the SKY130 kit under `PDK_ROOT`, and **signoff**, the
+sign-off tool that judges every row of the specification. The last line of `signoff run` is the
+verdict: only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all that failed is on the
+pending list, `signoff/pending`.
+
+    make typ     # the whole sensor at 27 degC (extracted kt_core + kt_ctrl in d_cosim): frequency, core current, count
+    make test    # the RTL and model benches, the measurement tests, the flow, then signoff run on the three configurations
+
+| configuration | kind | what it judges |
+|---|---|---|
+| `signoff/kavel_therm.toml` | models | every row of the specification (locked limits `signoff/kavel_therm.limits.toml`) on the extracted core, the model bench and the flow |
+| `signoff/kavel_therm_dc.toml` | models | the DC rows (headroom, leakage, level-shifter ratio, PTAT loop gain) and the noise estimate on the schematic, since a capacitance-only extraction moves no DC operating point |
+| `signoff/kt_core.toml` | analog | DRC, LVS and extraction of the drawn core, its ring frequency and the layout fault; its capm row is pending with a tool reason, and `make test` runs `layout/capm_check.py` itself |
+
+Other targets:
+
+| command | what it does |
+|---|---|
+| `make model-sweep CORNER=ss` | fits the model at one corner, then one full conversion a degree from 0 to 85 degC with the two-point trim; prints each count, reading and error and the largest error |
+| `make model-params CORNER=ss` | refits `model/params/CORNER/kt_model_params.svh` from the block benches |
+| `make flow` | `kt_ctrl` through the stock OpenROAD flow (`flow/run.sh`), slack at the slow and fast corners |
+| `make sweep-temp CORNER=ss VDD=1.62` | frequency at the six temperatures and 20 degC, the slope and the trim errors at one corner |
+| `make ripple`, `make signoff` | the ripple bench; `signoff run` on the three configurations |
+| `make layout`, `make extract`, `make capm` | the GDS of kt_core from `layout/kt_core.tcl`, its extracted netlist, the capm rules |
+| `/usr/bin/python3 doc/plots.py build/signoff/kavel_therm build/model_sweep doc` | the datasheet's plots from a CI run and the model sweeps |
+
+CI is `.ci/run`.
 
 ## Layout of the repository
 
