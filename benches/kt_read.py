@@ -23,8 +23,8 @@ ICORE_BAND = (30e-9, 600e-9)   # A: I(VDDB) of a live core with the kick off (tt
 T32 = 1.0 / 32768         # s: one cycle of the 32.768 kHz clock
 WINDOW = 8 * T32          # s: the transistor runs' window, 244.14 us
 SETTLE = 30e-6            # s: settling before the first window
+RING_SETTLE = 10e-6       # s: settling before an osc or trim reading; within 0.02% of 30 us
 RIPPLE_ON = 518.3e-6      # s: the ripple's amplitude steps up (benches/ripple.sp)
-STEP_END = 1016.6e-6      # s: the end of the 10 us supply step (benches/supply.sp)
 TRIM_TEMPS = (0, 15, 20, 30, 50, 70, 85)
 ROW_TEMPS = (0, 15, 30, 50, 70, 85)
 # One-point trim (stretch row): the offset read at 50 degC, the slope held at its typical design
@@ -134,23 +134,24 @@ def slope_per_k(f30, f70):
 
 RIPPLE_BEFORE = 2          # clean windows before the ripple's onset
 RIPPLE_AFTER = 4           # windows read after the ripple's onset
-STEP_BEFORE = 4            # windows at 1.62 V before the step: three after the extracted ff,
-                           # 85 degC run's first two differed by 0.0113%, a fourth after fs,
-                           # 85 degC; both read with trap, whose windows wander by up to 0.016%.
-                           # The step run now uses gear (benches/supply.sp); the four stay
-STEP_AFTER = 7             # windows read after the supply step: the PTAT loop settles in about 1.5 ms
+STEP_BEFORE = 2            # windows at 1.62 V before the step (gear: the two agree within 0.001%)
+STEP_AFTER = 7             # least windows read after the supply step; a longer run reads all it holds
+STEP_END = SETTLE + STEP_BEFORE * WINDOW + 10e-6   # s: the end of the 10 us step (benches/supply.sp)
 SETTLED_TOL = 1e-4         # a settled window agrees with the next within 0.01%
 
 
-def settled_window(t, osc, start, count):
-    """The first of count windows after start whose next window agrees within 0.01%: (a, b, f)."""
-    spans = [(start + k * WINDOW, start + (k + 1) * WINDOW) for k in range(count)]
-    if t[-1] < spans[-1][1] - 1e-9:
+def settled_window(t, osc, start, least):
+    """The first window after start, past the first, whose next window agrees within 0.01%:
+    (a, b, f). The run must hold at least `least` whole windows after start; all are read.
+    Also returns every window's frequency in order."""
+    count = int((t[-1] - start) / WINDOW + 1e-3)
+    if count < least:
         raise NoReading(f"the run ends at {t[-1] * 1e6:.1f} us, before its last window")
+    spans = [(start + k * WINDOW, start + (k + 1) * WINDOW) for k in range(count)]
     fs = [freq(t, osc, a, b, f"window {k + 1} after the change") for k, (a, b) in enumerate(spans)]
     for k in range(1, count - 1):
         if abs(fs[k + 1] / fs[k] - 1) <= SETTLED_TOL:
-            return spans[k][0], spans[k][1], fs[k]
+            return spans[k][0], spans[k][1], fs[k], fs
     raise NoReading("no window after the change agrees with the next within 0.01%: not settled")
 
 
@@ -165,15 +166,15 @@ def worst_abs(values):
     return worst
 
 
-def shift_bench(prefix, before, start, count, larger_of_both):
+def shift_bench(prefix, before, start, least):
     """supply and ripple: the shift of the reading between two windows, in degC.
 
     The run reads `before` windows back to back after settling, at the clean (or 1.62 V)
     supply; the last of them is the reference, and it must agree with the one before it within
-    0.01%. After the change (the step's end, or the ripple's onset) the run reads four (ripple)
-    or seven (supply) more windows: the first opens with the change, and the settled one is the
-    first that agrees with the next within 0.01%. The ripple row holds the larger shift of the
-    two; the supply row holds the settled one and prints the first as information.
+    0.01%. After the change (the step's end, or the ripple's onset) it reads every whole window
+    that the run holds, at least `least`: the first opens with the change, and the settled one
+    is the first after it that agrees with the next within 0.01%. The row holds the larger
+    shift of the two. Each window's shift is printed in order as window_shift_c.
     """
     s = slope_per_k(window_f("slope_30", SETTLE, SETTLE + WINDOW, "slope at 30 degC"),
                     window_f("slope_70", SETTLE, SETTLE + WINDOW, "slope at 70 degC"))
@@ -186,8 +187,8 @@ def shift_bench(prefix, before, start, count, larger_of_both):
         raise NoReading(f"the last two windows before the change differ by "
                         f"{abs(f2 / f1 - 1) * 100:.4f}%: not settled")
     i2 = core_current(d, w2, w2 + WINDOW, f"window {before}")
-    fa = freq(t, osc, start, start + WINDOW, "first window after the change")
-    a3, b3, f3 = settled_window(t, osc, start, count)
+    a3, b3, f3, after = settled_window(t, osc, start, least)
+    fa = after[0]
     i3 = core_current(d, a3, b3, "settled window")
     v2 = mean(t, d["v(vreg)"], w2, w2 + WINDOW)
     v3 = mean(t, d["v(vreg)"], a3, b3)
@@ -201,15 +202,18 @@ def shift_bench(prefix, before, start, count, larger_of_both):
     print(f"vreg_shift_mv = {1e3 * (v3 - v2):.4f}")
     print(f"shift_first_c = {first:.4f}")
     print(f"shift_settled_c = {settled:.4f}")
-    print(f"shift_c = {worst_abs([first, settled]) if larger_of_both else settled:.4f}")
+    print(f"shift_c = {worst_abs([first, settled]):.4f}")
+    for f in after:
+        print(f"window_shift_c = {(f - f2) / s:.4f}")
 
 
 def osc():
-    f = window_f("osc.txt", SETTLE, SETTLE + WINDOW, "window")
+    a, b = RING_SETTLE, RING_SETTLE + WINDOW
+    f = window_f("osc.txt", a, b, "window")
     d = load("osc.txt")
-    i = core_current(d, SETTLE, SETTLE + WINDOW, "window")
+    i = core_current(d, a, b, "window")
     print(f"icore_na = {i * 1e9:.3f}")
-    print(f"vreg_v = {mean(d['time'], d['v(vreg)'], SETTLE, SETTLE + WINDOW):.5f}")
+    print(f"vreg_v = {mean(d['time'], d['v(vreg)'], a, b):.5f}")
     print(f"freq_khz = {f / 1e3:.4f}")
 
 
@@ -319,8 +323,8 @@ def brownout():
     print(f"t_us = {settle_time('brownout.txt', 110e-6) * 1e6:.2f}")
 
 
-# The trim deck stops each temperature's transient at the 21st rising edge of OSC after SETTLE
-# (its measure's td), so a reading holds 20 whole periods
+# The trim deck stops each temperature's transient at the 21st rising edge of OSC after
+# RING_SETTLE (its measure's td), so a reading holds 20 whole periods
 TRIM_PERIODS = 20
 
 
@@ -342,7 +346,7 @@ def trim():
     """Per-sample two-point trim at 30 and 70 degC, read at the row temperatures.
 
     The reading maps the count to temperature with reading()."""
-    f = {T: periods_f(f"trim_{T}", SETTLE, TRIM_PERIODS, f"{T} degC") for T in TRIM_TEMPS}
+    f = {T: periods_f(f"trim_{T}", RING_SETTLE, TRIM_PERIODS, f"{T} degC") for T in TRIM_TEMPS}
     for T in TRIM_TEMPS:
         print(f"f{T}_khz = {f[T] / 1e3:.4f}")
     s = (f[70] - f[30]) / (40 * f[50])
@@ -537,7 +541,8 @@ def mos_terminals(block, net):
 
 
 def leakage():
-    """Stray current on PG, VX, VY and ring stage 1's P1 and N1 at ff, 85 degC (R6), in % of IU.
+    """Stray current on every node of the PTAT loop and on ring stage 1's P1 and N1 at ff, 85 degC
+    (R6), in % of IU.
 
     A node's stray current is the sum of magnitudes, over every MOS drain and source on it (found
     in the design files), of the junction current (ibd or ibs), the GIDL current and, at a drain,
@@ -589,11 +594,21 @@ def leakage():
     print(f"leak_pct = {100 * sum(strays.values()) / iu:.5f}")
 
 
-# Nodes whose stray current the leakage bench sums: (block file, instance in the deck, net)
+# Nodes whose stray current the leakage bench sums: (block file, instance in the deck, net).
+# The PTAT part is every net of kt_ptat that carries a branch current of the loop, so that its
+# stray current moves IU: the mirror's gate PG (with the kick and the assist on it), the diodes
+# NG, NB and NC, the copy's ends VX and VY and its cascode sources DX and DY, the midpoints of the
+# series units (M1A, M1B, M2M, MCX1 to MCX3, MCY1 to MCY3; two junctions each), and the
+# mirror's drains under the cascodes (PXA, PXB, PXY, PX5). Left out: IU_RAIL,
+# IU_RING and PXR, the output branches, whose stray current changes what the rail and the ring
+# get, not IU; and the start-up's own nodes (S, E, EB, EN, T, AX and the stacks' midpoints), which
+# reach the loop only through the kick and the assist, whose channels are counted on PG. The
+# start-up has gates only on NG, and the kit's models carry no gate current.
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LEAK_NODES = {"pg": [("kt_ptat", "xdut.xptat", "PG"), ("kt_startup", "xdut.xstart", "PG")],
-              "vx": [("kt_ptat", "xdut.xptat", "VX")],
-              "vy": [("kt_ptat", "xdut.xptat", "VY")],
+              **{net.lower(): [("kt_ptat", "xdut.xptat", net)] for net in (
+                  "NG", "NB", "NC", "VX", "VY", "DX", "DY", "M1A", "M1B", "M2M",
+                  "MCX1", "MCX2", "MCX3", "MCY1", "MCY2", "MCY3", "PXA", "PXB", "PXY", "PX5")},
               "p1": [("kt_ring", "xdut.xring", "P1")],
               "n1": [("kt_ring", "xdut.xring", "N1")]}
 # Devices that are off in the frozen state: the kick, the assist, stage 1's input nfet
@@ -770,8 +785,8 @@ def loop():
 
 BENCHES = {"oppoint": oppoint, "typ": typ, "osc": osc, "trim": trim, "power": power, "startup": startup, "brownout": brownout,
            "lshift": lshift, "leakage": leakage, "noise": noise, "loop": loop,
-           "supply": lambda: shift_bench("step", STEP_BEFORE, STEP_END, STEP_AFTER, False),
-           "ripple": lambda: shift_bench("ripple", RIPPLE_BEFORE, RIPPLE_ON, RIPPLE_AFTER, True)}
+           "supply": lambda: shift_bench("step", STEP_BEFORE, STEP_END, STEP_AFTER),
+           "ripple": lambda: shift_bench("ripple", RIPPLE_BEFORE, RIPPLE_ON, RIPPLE_AFTER)}
 
 if __name__ == "__main__":
     os.chdir(os.environ.get("SIGNOFF_DIR", "."))

@@ -1,6 +1,11 @@
 kavel-therm supply bench: reading shift as VDD steps from 1.62 to 1.98 V
-* VDDB and VDD step together, because they are one rail outside the core.
+* VDDB and VDD step together, because they are one rail outside the core. Two windows at
+* 1.62 V, the 10 us step, then windows_after windows at 1.98 V.
 .include design/kt_core.sp
+.param windows_after = 7
+.param run_windows = {windows_after}
+.csparam step_end = {30e-6 + 2 * 8 / 32768 + 10e-6}
+.csparam run_end = {30e-6 + 2 * 8 / 32768 + 10e-6 + run_windows * 8 / 32768}
 VSUP rail 0 PWL(0 {vdd} 1 {vdd})
 VMB rail vddb 0
 VMD rail vddd 0
@@ -16,17 +21,20 @@ foreach tc 70 30
   tran 100n 274.2u
   wrdata slope_$tc v(osc) i(vmb)
 end
+
 * set maxstep from the 30 degC period
 let tper = 2u
 meas tran tper trig v(osc) val=0.8 rise=10 targ v(osc) val=0.8 rise=11
-let ms = tper / 500
+let ms = tper / 200
 set maxstep = $&ms
 set temp = $tnow
-alter @vsup[pwl] = [ 0 1.62 1006.6u 1.62 1016.6u 1.98 1 1.98 ]
+
 * Use gear, because with trap the windows at 1.62 V wander by more than the 0.01% settle
 * tolerance.
+let ramp_start = step_end - 10u
+alter @vsup[pwl] = [ 0 1.62 $&ramp_start 1.62 $&step_end 1.98 1 1.98 ]
 option method=gear
-tran 100n 2726u 0 $maxstep
+tran 100n $&run_end 0 $maxstep
 wrdata step.txt v(osc) v(vreg) i(vmb)
 .endc
 .end

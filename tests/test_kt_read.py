@@ -340,8 +340,8 @@ def oppoint_knee_when_vdsat_is_small():
 # Bench entry points on synthetic run folders
 
 def osc_run(folder, freq=250e3, current=ICORE, osc=None):
-    waves.write(os.path.join(folder, "osc.txt"), 274.2e-6,
-                {"v(osc)": osc or ring(freq), "v(vreg)": constant(VREG), "i(vmb)": constant(current),
+    waves.write(os.path.join(folder, "osc.txt"), 254.2e-6,
+                {"v(osc)": osc or ring(freq, end=254.2e-6), "v(vreg)": constant(VREG), "i(vmb)": constant(current),
                  "i(vmd)": constant(115e-9)})
 
 
@@ -377,7 +377,7 @@ def trim_run(folder, periods=24, broken=None, how=None):
     """trim_T files as the trim deck writes them; broken names one temperature spoilt by how."""
     for temp in kt.TRIM_TEMPS:
         f = trim_f(temp)
-        end = 30e-6 + periods / f
+        end = kt.RING_SETTLE + periods / f
         osc, current = ring(f, end=end), constant(ICORE)
         if temp == broken:
             if how == "missing":
@@ -385,9 +385,9 @@ def trim_run(folder, periods=24, broken=None, how=None):
             if how == "dead core":
                 current = constant(5e-9)
             if how == "stops":
-                osc, end = pulses(periodic(f, 1e-6, 30e-6 + periods / f / 2), 0.5 / f), 245e-6
+                osc, end = pulses(periodic(f, 1e-6, kt.RING_SETTLE + periods / f / 2), 0.5 / f), 225e-6
             if how == "stall":
-                middle = 30e-6 + periods / f / 2
+                middle = kt.RING_SETTLE + periods / f / 2
                 starts = periodic(f, 1e-6, middle) + periodic(f, middle + 3 / f, end + 3 / f)
                 osc, end = pulses(starts, 0.5 / f), end + 3 / f
             if how == "short":
@@ -534,13 +534,99 @@ def supply_bench_unsettled_windows_either_order():
             else:
                 expect_no_figure("supply", folder, "not settled")
 
-        # a first window still settling is not the reference: windows 2 and 3 agree
-        edge = kt.SETTLE + kt.WINDOW
-        starts = periodic(249e3, 1e-6, edge) + periodic(250e3, edge + 0.5 / 250e3, 3.2e-3)
+        # the ring's start before the settling time is not read
+        starts = periodic(249e3, 1e-6, kt.SETTLE) + periodic(250e3, kt.SETTLE + 0.5 / 250e3, 3.2e-3)
         waves.write(os.path.join(folder, "step.txt"), 3.2e-3,
                     {"v(osc)": pulses(starts, 1e-6), "v(vreg)": constant(VREG),
                      "i(vmb)": constant(ICORE)})
         expect_figures("supply", folder, {"shift_c": 0.0})
+
+
+@test
+def supply_bench_holds_the_larger_window_either_order():
+    # slope 1 kHz/K; 250 kHz before the step, then the first window and the settled rest
+    with tempfile.TemporaryDirectory() as folder:
+        for temp in (30, 70):
+            waves.write(os.path.join(folder, f"slope_{temp}"), 274.2e-6,
+                        {"v(osc)": ring(trim_f(temp)), "i(vmb)": constant(ICORE)})
+        end = kt.STEP_END + kt.STEP_AFTER * kt.WINDOW + 1e-6
+        for first, rest, want in ((250.5e3, 250.2e3, 0.5), (249.9e3, 250.3e3, 0.3),
+                                  (249.5e3, 250.2e3, -0.5)):
+            second = kt.STEP_END + kt.WINDOW
+            starts = (periodic(250e3, 1e-6, kt.STEP_END) + periodic(first, kt.STEP_END + 0.5 / first, second)
+                      + periodic(rest, second + 0.5 / rest, end))
+            waves.write(os.path.join(folder, "step.txt"), end,
+                        {"v(osc)": pulses(starts, 1e-6), "v(vreg)": constant(VREG),
+                         "i(vmb)": constant(ICORE)})
+            expect_figures("supply", folder, {"shift_first_c": (first - 250e3) / 1e3,
+                                              "shift_settled_c": (rest - 250e3) / 1e3,
+                                              "shift_c": want}, tol=2e-3)
+
+        # a run that ends before its last window reads no figure
+        short = end - kt.WINDOW
+        waves.write(os.path.join(folder, "step.txt"), short,
+                    {"v(osc)": pulses(periodic(250e3, 1e-6, short), 1e-6), "v(vreg)": constant(VREG),
+                     "i(vmb)": constant(ICORE)})
+        expect_no_figure("supply", folder, "before its last window")
+
+
+# Leakage bench
+
+# A leakage run's device parameters at 1 pA each: the stray current of each summed node in pA,
+# counted by hand from design/ (3 at a drain: ibd, igidl, isub; 2 at a source: ibs, igisl; 1 more
+# for an off device's channel)
+LEAK_EXPECTED_PA = {"pg": 19, "ng": 12, "nb": 18, "nc": 12, "vx": 9, "vy": 13, "dx": 7, "dy": 7,
+                    "m1a": 5, "m1b": 5, "m2m": 5, "mcx1": 5, "mcx2": 5, "mcx3": 5,
+                    "mcy1": 5, "mcy2": 5, "mcy3": 5, "pxa": 10, "pxb": 10, "pxy": 7, "px5": 7,
+                    "p1": 5, "n1": 7}
+LEAK_IU = 20e-9
+
+
+def leakage_run(folder, drop=None, kick=0.0, iu_start=LEAK_IU):
+    """A leakage run holding every device parameter that benches/leakage.sp saves, at +-1 pA
+    (the signs alternate), with IU from XP1a and XP1b; drop leaves one parameter out."""
+    with open(os.path.join(ROOT, "benches", "leakage.sp")) as fh:
+        saved = [w for w in re.findall(r"@m\.\S+", fh.read())
+                 if not re.search(r"\.xp1[ab]\..*\[id\]$", w)]
+    columns = {"vmb#branch": constant(ICORE), "xdut.xstart.t": constant(kick),
+               "xdut.xring.n1": constant(0.2)}
+    for k, name in enumerate(saved):
+        if name != drop:
+            columns[name] = constant(1e-12 if k % 2 else -1e-12)
+    iu = pwl([(0, iu_start), (50e-6, LEAK_IU)])
+    for dev in ("xp1a", "xp1b"):
+        columns[f"@m.xdut.xptat.{dev}.msky130_fd_pr__pfet_01v8[id]"] = lambda t: -iu(t) / 2
+    waves.write(os.path.join(folder, "leakage.txt"), 50e-6, columns)
+    return saved
+
+
+@test
+def leakage_bench_known_answer():
+    with tempfile.TemporaryDirectory() as folder:
+        leakage_run(folder)
+        total = sum(LEAK_EXPECTED_PA.values()) * 1e-12
+        want = {"iu_na": 20.0, "leak_pct": 100 * total / LEAK_IU}
+        for node, pa in LEAK_EXPECTED_PA.items():
+            want[f"leak_{node}_pa"] = float(pa)
+            want[f"leak_{node}_pct"] = 100 * pa * 1e-12 / LEAK_IU
+        expect_figures("leakage", folder, want, tol=1e-5)
+        code, figures, out = run("leakage", folder)
+        nodes = {m.group(1) for name in figures if (m := re.fullmatch(r"leak_(\w+)_pa", name))}
+        if nodes != set(LEAK_EXPECTED_PA):
+            raise AssertionError(f"leakage summed {sorted(nodes)}, "
+                                 f"expected {sorted(LEAK_EXPECTED_PA)}")
+
+
+@test
+def leakage_bench_refuses_bad_runs():
+    with tempfile.TemporaryDirectory() as folder:
+        # a parameter on NB that the deck does not save
+        leakage_run(folder, drop="@m.xdut.xptat.xc2b.msky130_fd_pr__pfet_01v8_lvt[ibd]")
+        expect_no_figure("leakage", folder, "not saved by the deck")
+        leakage_run(folder, kick=0.3)
+        expect_no_figure("leakage", folder, "kick is on")
+        leakage_run(folder, iu_start=1.01 * LEAK_IU)
+        expect_no_figure("leakage", folder, "false operating point")
 
 
 # Noise and loop benches
