@@ -81,4 +81,13 @@ XCPGA PG VDDB sky130_fd_pr__cap_mim_m3_1 W=25 L=24.5 $ PG to VDDB, 1 of 2
 XCPGB PG VDDB sky130_fd_pr__cap_mim_m3_1 W=25 L=24.5 $ PG to VDDB, 2 of 2
 XCNG NG  VSS  sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ NG to VSS, about 0.2 pF
 
+* charge return on DX
+* A rise of VDDB pulls charge through PG's capacitance to VSS-side nets (wiring, XNCX's drain,
+* the cascodes' overlap), and the loop, with its gain of 0.8, turns it into five times that
+* charge of extra mirror current, decaying over about 0.25 ms. XCDX puts the same charge into
+* DX, where it leaves through XNCX and so is taken off PG's sink. XCDXH holds DX so that the
+* rail's fast edges reach XNCX's source as millivolts, not tens of millivolts.
+XCDX VDDB DX sky130_fd_pr__cap_mim_m3_1 W=4.3 L=4.3 $ about 40 fF, matched to PG's drawn charge path
+XCDXH DX VSS sky130_fd_pr__cap_mim_m3_1 W=14 L=14 $ about 0.4 pF, DX's ripple under 10 mV
+
 .ends kt_ptat

@@ -955,11 +955,36 @@ proc draw_ptat {} {
         set x [expr {$x + 2.0 * $half + 1.2}]
     }
 
-    # DX: copy X drain to the middle of the inner halves
+    # DX's charge return and its hold: the return between XCNG and the pair B column, above
+    # the NG capacitor's VSS wire, and the hold over the top of the column
+    set plate_y [expr {[dict get $devices XCNG y] - 2.0}]
+    set return_y [expr {$plate_y + 1.4 + 2.4}]
+    device XCDX cap_mim_m3_1 4.3 4.3 [expr {$x + 3.08}] $return_y
+    set hold_y [expr {[dict get $devices XDB2 y] + 6.0 + 7.2}]
+    device XCDXH cap_mim_m3_1 14 14 [expr {$x + 7.93}] $hold_y
+
+    # DX: copy X drain to the middle of the inner halves, on to a via stack clear of the
+    # dummies' ties, then up on metal4 to the return's bottom plate and the hold's top plate
     set top_y [ptat_y XNCXa top]
     set jog [expr {([ptat_y XNCXa ring_top] + [ptat_y XMCX1 ring_bottom]) / 2.0}]
     lassign [ptat_spot XMCX1 bottom] x y
     wire metal1 0.29 $middle $top_y $middle $jog $x $jog $x $y
+    set tap_x [expr {[ptat_x XNCYb top] + 5.9}]
+    set turn_y 20.0
+    set dx_x [expr {[lindex [plate XCDX strip] 0] + 0.24}]
+    wire metal1 0.29 $x $jog $tap_x $jog
+    via $tap_x $jog 1 4
+    wire metal4 0.4 $tap_x $jog $tap_x $turn_y $dx_x $turn_y $dx_x [expr {[lindex [plate XCDXH top] 1] + 1.0}]
+
+    # VDDB: the bypass plate's strip to the return's top plate
+    set strip_x [expr {[lindex [plate XCPGB strip] 0] + 0.24}]
+    set over_y [expr {[lindex [plate XCDX bottom] 3] + 2.8}]
+    set down_x [expr {[dict get $devices XCDX x] - 0.83}]
+    wire metal4 0.4 $strip_x $over_y $down_x $over_y $down_x [expr {$return_y + 1.4}]
+
+    # VSS: the NG capacitor's plate wire up to the hold's bottom plate
+    set hold_vss_x [expr {[lindex [plate XCDX bottom] 2] + 0.79}]
+    wire metal3 0.4 $hold_vss_x $plate_y $hold_vss_x [expr {[lindex [plate XCDXH bottom] 1] + 0.5}]
 
     # DY: copy Y drain to the outer ends of the outer halves, on metal2 over DX
     set reach 1.8
@@ -1131,7 +1156,6 @@ proc draw_ptat {} {
     via $x $vss 1 2
     wire metal2 0.2 $x $y $x $vss
     set vss_x [spot_x XM4 ring_left]
-    set plate_y [expr {[dict get $devices XCNG y] - 2.0}]
     via $vss_x [dict get $devices XM4 y] 1 2
     via $vss_x $vss 1 2
     via $vss_x $plate_y 0 3

@@ -31,6 +31,27 @@ fix now in the sources. Newest last within each block.
   degC. The budget counted only the off devices' channels; pair B's sources on VY alone take
   0.072%. Narrower copy cascodes took PG from 13.9 to 9.6 pA (doc/attempts.md, leakage). Open.
 
+- **The first window after a supply step read up to +5 degC (R29).** VDD stepping from 1.62 to
+  1.98 V in 10 us moved the extracted core's ring +2.05% in the window that opens at the step's
+  end (+4.08 degC at tt, 0 degC) against +0.15% settled. All of it comes through VDDB: stepping
+  VDDB alone gave +2.046%, VDD alone (follower, VREG, level shifter) nothing measurable. During
+  the ramp PG lags VDDB, because besides its 2.6 pF bypass PG has about 35 fF to nets that stay
+  with VSS (wiring to VSS, NG, NC, IU_RAIL, NB and IU_RING, XNCX's drain junction, the cascodes'
+  gate-drain overlap). At the ramp's end Vsg is 2.6 mV high (+8% of mirror current), and the
+  loop, with its gain of 0.8, lets it decay at a slow mode of about 230 us (the 2.6 pF on PG and
+  about 4.5 pF each on NG and NC against sub-uS conductances, divided by 1 - 0.8). The excess
+  charge that the mirror passes is the injected charge (C x 0.36 V) over 1 - 0.8, whatever the
+  bypass, so a larger bypass only spreads it. Shares at tt, 0 degC, first window, from decks on
+  the extracted netlist with one path changed at a time (the settled shift, +0.15%, is in each):
+  PG's wiring to VSS-side nets moved onto VDDB, +2.05 to +0.67%; XNCX's junction on PG removed
+  as well, +0.51%; the rest is overlap capacitance and the settled shift. NG's 12 fF of wiring
+  to VDDB is no path (20 fF more moved the window by -0.006%). Fix: XCDX, a MIM from VDDB to DX,
+  returns the same charge through XNCX, whose current then falls by the charge that PG's strays
+  took, and XCDXH (0.4 pF to VSS) holds DX so that the ripple's 2 ns edges reach XNCX's source
+  as a few mV. Ideal capacitors of 15, 25 and 35 fF moved the first window to +1.27, +0.74 and
+  +0.21% (0.053% a fF), at every corner alike, because the balance is of charge, not of gm.
+  Without XCDXH the ripple shift at tt rose from +0.12 to +0.33% of f.
+
 ## kt_startup
 - **A pfet kick could not start the core.** A pfet kick gated by the sense node S could pull PG
   no lower than S + |Vth|, about 1.1 V: not enough to turn the mirror on. Fix: an nfet kick
