@@ -1,14 +1,26 @@
 kavel-therm osc bench: ring frequency over one window
-* The ring starts from its output held low and is read after 30 us of settling.
+* The ring starts from its output held low and is read after 10 us of settling. OSC drives the
+* counter's first cell, one sky130_fd_sc_hd__inv_1, as in the typ and power decks; osc_load adds
+* wiring on OSC for the datasheet's load run.
 .include design/kt_core.sp
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.param osc_load = 0
 VSUP rail 0 {vdd}
 VMB rail vddb 0
 VMD rail vddd 0
+VLOG vlog 0 {vdd}
 XDUT vddb vddd 0 osc vreg kt_core
 .ic v(xdut.ro)=0
+
+* counter input and extra load
+XLOAD osc 0 0 vlog vlog oscb sky130_fd_sc_hd__inv_1
+CLOADB oscb 0 2.3f
+COSC osc 0 {osc_load}
+
 .control
 save v(osc) v(vreg) i(vmb)
-tran 100n 274.2u
+option klu
+tran 100n 254.2u
 set wr_singlescale
 set wr_vecnames
 wrdata osc.txt v(osc) v(vreg) i(vmb)

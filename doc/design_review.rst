@@ -63,8 +63,9 @@ Attempts at rows that are still unmet are in ``doc/attempts.md``, and design fai
      - Long, narrow ring and kick devices; the kick's gate held at its source; narrower copy
        cascodes.
      - Row leakage (``signoff sim signoff/kavel_therm_dc.toml leakage --corner ff``): 0.2112% of
-       IU against 0.08%, every junction on PG, VX, VY and ring stage 1 counted. Open after three
-       attempts (``doc/attempts.md``); the binding trim_error row at ff holds.
+       IU against 0.08% with every junction on PG, VX, VY and ring stage 1 counted, and 0.5802%
+       with every node of the PTAT loop counted (R33). Open after three attempts
+       (``doc/attempts.md``); the binding trim_error row at ff holds.
    * - R7
      - The VY-to-VX copy's offset is not trimmed out.
      - high
@@ -203,3 +204,20 @@ Attempts at rows that are still unmet are in ``doc/attempts.md``, and design fai
      - The rising edge of START is captured asynchronously and clears COUNT and DONE; its later
        level is ignored.
      - Row logic_bench, cases (a) to (c) of ``rtl/kt_ctrl_tb.sv``. Gone in RTL.
+   * - R33
+     - The leakage bench summed only PG, VX, VY and ring stage 1, and left out half the PTAT's
+       nodes: NB carries about VY's junction area (pair B's drains and XC2's), and NG, NC, DX,
+       DY, the series units' midpoints and the mirror's drains under the cascodes were not
+       counted, so 0.2112% of IU understated the stray current.
+     - low
+     - The bench sums every node of the PTAT loop that carries a branch current of IU (PG with
+       the kick and the assist, NG, NB, NC, VX, VY, DX, DY, M1A, M1B, M2M, MCX1 to MCX3, MCY1 to
+       MCY3, PXA, PXB, PXY, PX5) and ring stage 1's P1 and N1. IU_RAIL, IU_RING and PXR feed the
+       rail and the ring, not IU, and the start-up's own nodes reach the loop only through the
+       kick and the assist, so they are left out (``LEAK_NODES`` in ``benches/kt_read.py``). The
+       deck saves every parameter read, and the reader fails on one missing; a test in
+       ``tests/test_kt_read.py`` counts each node's terminals by hand.
+     - Row leakage (``signoff sim signoff/kavel_therm_dc.toml leakage --corner
+       tt,ss,ff,sf,fs``, schematic): 0.5802% of IU at ff, 85 degC against 0.08% (NB 0.0858%, VY
+       0.0725%, N1 0.0644%, PG 0.0527%), 0.1430 to 0.1596% at the other corners. Open, on the
+       pending list.

@@ -67,7 +67,7 @@ power and the typ bench at tt).
 | headroom (own row, DC) | - | 0.1112 V (ff) | - | >= 0.1 V |
 | lshift_ratio (own row, DC) | - | 3.82 (fs, 1.98 V, 0 degC) | - | >= 2 |
 | loop_gain (own row, DC, 0 and 85 degC) | - | 0.801 (tt, 0 degC) | - | <= 1 |
-| leakage (own row, DC) | - | 0.2112% of IU (ff, 85 degC) | - | <= 0.08% (pending) |
+| leakage (own row, DC) | - | 0.5802% of IU (ff, 85 degC) | - | <= 0.08% (pending) |
 | logic_bench (RTL bench, Icarus) | 0 failures, the conversions on the model included | - | - | 0 |
 | logic_setup_slack / logic_hold_slack | - | - | 3.478 ns (slow) / 0.205 ns (fast), routed | >= 0 ns |
 | logic_routed | - | - | 0 violations | 0 |

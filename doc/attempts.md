@@ -167,3 +167,9 @@ The layout then split the copy cascodes (XNCX, XNCY) and the mirror cascodes XC3
 parallel halves, drawn common-centroid. The models give the halves more drain-junction current
 than the single devices (XNCX 5.46 to 6.67 pA, XC5 1.06 to 1.98 pA), so PG rose from 9.61 to
 11.74 pA and the row now reads 0.2112% of IU (same run).
+
+Since R33 the bench sums every node of the PTAT loop (NB, NG, NC, DX, DY, the series units'
+midpoints and the mirror's drains under the cascodes as well), and the row reads 0.5802% of IU
+at ff, 85 degC (NB 0.0858%, VY 0.0725%, N1 0.0644%, PG 0.0527%), from `signoff sim
+signoff/kavel_therm_dc.toml leakage --corner ff`. The attempts above were judged on the smaller
+sum.

@@ -96,13 +96,14 @@ typ is tt.
 | least headroom beyond a knee | ss, sf, fs, ff | 0.111 (ff) | | | V | schematic | DC |
 | level-shifter pull-down to pull-up ratio | fs, 1.98 V, 0 degC | 3.82 | | | | schematic | DC |
 | PTAT loop gain | 0 and 85 degC | 0.793 (ff, 85 degC) | 0.801 / 0.793 | 0.801 (sf, 0 degC) | | schematic | DC |
-| stray current on the PTAT and ring nodes | ff, 85 degC | | | 0.211 | % of IU | schematic | DC |
+| stray current on the PTAT and ring nodes | ff, 85 degC | | | 0.580 | % of IU | schematic | DC |
 | error after a one-point trim at 50 degC | tt, 30 samples, fixed slope | -18.4 | | +15.1 | degC | extracted | CI |
 | core area | | | 17,077 | | um2 | layout | `make layout` |
 
 Typ with two values is at 0 / 85 degC. Two rows miss the project's aims. The stray current on the
-PTAT and ring nodes is 0.211% of IU against the 0.08% budgeted for it, after three recorded
-attempts; the trim error at ff, where it matters most, stays within +-1.13 degC. The one-point
+PTAT and ring nodes is 0.580% of IU against the 0.08% budgeted for it, summed over every node of
+the PTAT loop (0.211% on PG, VX, VY and the ring stage alone after three recorded attempts). The
+trim error at ff, where it matters most, stays within +-1.13 degC. The one-point
 trim is far outside +-3 degC because the slope spreads widely over the samples, so you must use
 the two-point trim.
 
@@ -232,9 +233,9 @@ on PG is kept small.
 
 ## Start-up
 
-The start-up holds no state. It kicks PG with a current-limited 3.4 nA whenever the core's own
-current is below about 60% of its running value, so it starts the core from any power-up and again
-after a brown-out. The core reaches 90% of its final current, with the ring running, within
+The start-up holds no state. It kicks PG with a current-limited 3.4 nA while the core's own
+current is low, so it starts the core from any power-up and again after a brown-out.
+The core reaches 90% of its final current, with the ring running, within
 1.4 ms of a 10 us ramp to 1.62 V at the slowest corner (sf, 0 degC, extracted, CI).
 
 ![Start-up from a 10 us ramp to 1.62 V](startup.png)
@@ -253,9 +254,11 @@ after a brown-out. The core reaches 90% of its final current, with the ring runn
   moves VREG and the ring's frequency (about 35 mV per e-fold of load current). Leave it
   unconnected in the product, or connect only a high-impedance probe.
 - **OSC.** OSC drives the counter's first cell, one sky130_fd_sc_hd input and its wire. A larger
-  load slows OSC's edges and adds level-shifter current, but does not move the ring's frequency.
-  Place `kt_ctrl` next to the core.
-- **Leakage.** At ff, 85 degC the stray junction current on the PTAT's reference nodes is 0.21%
+  load slows OSC's edges and adds level-shifter current. With one inv_1 on OSC the ring ran at
+  226.94 kHz, and with 50 fF of wiring added at 226.93 kHz, a change of -0.006% (tt, 27 degC,
+  1.8 V, extracted, `signoff sim signoff/kavel_therm.toml osc --corner tt --at temp=27 --at
+  vdd=1.8`, once with `--at osc_load=50f`). Place `kt_ctrl` next to the core.
+- **Leakage.** At ff, 85 degC the stray junction current on the nodes of the PTAT loop is 0.58%
   of IU (DC, schematic). It moves the reading by a part-dependent offset that the trim does not
   fully remove. The trim error at ff, 85 degC stays within the limit (CI).
 - **Layout.** The core is drawn whole, with the ring's three stages matched and the PTAT pairs,
@@ -304,6 +307,6 @@ a 51.2 ms conversion (section 2.3), and specifies 20 to 80 degC after a trim at 
 | change | original | kavel-therm | reason |
 |---|---|---|---|
 | supply | the sensor on 1.0 V | the core on the chip's shared 1.8 V rail, the ring on a local rail near 0.92 V from a source follower, a level shifter back to 1.8 V | The product has a 1.8 V domain shared with switching logic. The local rail keeps the ring's swing and power low and isolates it from rail ripple and steps, and the bias chain is cascoded and bypassed against the same ripple. |
-| bias current | a few nanoamps | IU about 20 nA, a core current near 100 nA | At 85 degC the junction leakage on the PTAT's reference nodes would be a large share of a few nanoamps, bending the PTAT law and spreading it from part to part. With tens of nanoamps the stray current is 0.21% of IU at ff, 85 degC. |
+| bias current | a few nanoamps | IU about 20 nA, a core current near 100 nA | At 85 degC the junction leakage on the PTAT's reference nodes would be a large share of a few nanoamps, bending the PTAT law and spreading it from part to part. With tens of nanoamps the stray current is 0.58% of IU at ff, 85 degC. |
 | temperature range | 20 to 80 degC | 0 to 85 degC | Condition-monitoring controllers need the full commercial range. The reading adds a fixed curvature term, and the ring's slope comes from its CTAT switching threshold as well as from IU. |
 | conversion window | 5 kHz reference, 8-bit counter, 51.2 ms | 256 cycles of the chip's 32.768 kHz clock, 7.8125 ms, and a ring at 170 to 330 kHz | The chip already has an accurate 32.768 kHz clock, so no stable on-chip ring or reference oscillator is needed. The faster ring keeps the resolution near 0.13 degC a count in a window seven times shorter. |
