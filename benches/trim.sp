@@ -7,9 +7,9 @@ VMD rail vddd 0
 XDUT vddb vddd 0 osc vreg kt_core
 .ic v(xdut.ro)=0
 
-* Stop at the 21st rising edge after settling, so that each reading holds 20 whole periods.
-* A ring under 100 kHz runs on to 245 us and reads no figure.
-.meas tran trim_stop_s when v(osc)=0.8 rise=21 td=30u
+* Stop at the 21st rising edge after 10 us of settling, so that each reading holds 20 whole
+* periods. A ring under 100 kHz runs on to 225 us and reads no figure.
+.meas tran trim_stop_s when v(osc)=0.8 rise=21 td=10u
 .option autostop
 
 .control
@@ -18,10 +18,10 @@ set wr_singlescale
 set wr_vecnames
 
 * Use gear with a 20 ns maxstep, because trap scatters 20 periods by about 0.04%.
-option method=gear
+option method=gear klu
 foreach tc 0 15 20 30 50 70 85
   set temp = $tc
-  tran 100n 245u 0 20n
+  tran 100n 225u 0 20n
   wrdata trim_$tc v(osc) i(vmb)
 end
 
