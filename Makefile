@@ -4,7 +4,7 @@ CORNER  ?= tt
 VDD     ?= 1.8
 SIM     := signoff sim $(CONFIG)
 
-.PHONY: typ sweep-temp ripple test signoff lock clean
+.PHONY: typ sweep-temp ripple lowslope test signoff lock clean
 
 # The whole sensor at 27 degC with the counter (d_cosim, WINDOW 8): frequency, core current, count.
 typ: cosim layout
@@ -16,6 +16,10 @@ sweep-temp: layout
 
 ripple: layout
 	$(SIM) ripple --corner tt
+
+# The supply and ripple benches on the sample of least slope at tt and ss (R31), outside CI.
+lowslope: layout
+	signoff sim signoff/kavel_therm_lowslope.toml supply_sample ripple_sample
 
 # The tests: the RTL bench and the measurement tests, then every sign-off configuration: the DC
 # rows on the schematic, the drawn core alone (DRC, LVS, extraction), then every row on the
