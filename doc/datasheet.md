@@ -246,16 +246,28 @@ The core reaches 90% of its final current, with the ring running, within
   square ripple through 20 ohm shifts the reading by at most 0.42 degC (tt, extracted, CI).
   The PG bypass holds the mirror's gate to VDDB, so route VDDB to the core with a low impedance
   and keep large logic currents off its last few tens of microns.
-- **Supply steps.** A step from 1.62 to 1.98 V moves the settled reading by at most 0.47 degC
-  (fs, 85 degC, extracted, CI). The PTAT loop settles with a time constant of about 200 us, so
-  a conversion that starts within about 1 ms of a step reads up to 5 degC off. Start
-  conversions at least 1 ms after a supply step.
+- **Supply steps.** A step from 1.62 to 1.98 V in 10 us moves the reading by no more than the
+  supply_shift row's limit of +-1.0 degC, both in the window that opens at the step's end and
+  once settled (CI, extracted, every corner at 0 and 85 degC; the electrical table gives both).
+  The windows after the step read as follows at fs, 85 degC, against the last window before it
+  (`signoff sim signoff/kavel_therm.toml supply --corner fs --at temp=85 --at
+  windows_after=9`, extracted, once outside CI).
+
+  | window after the step's end | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 |
+  |---|---|---|---|---|---|---|---|---|---|
+  | opens at (us) | 0 | 244 | 488 | 732 | 977 | 1221 | 1465 | 1709 | 1953 |
+  | reading shift (degC) | +0.08 | +0.33 | +0.41 | +0.42 | +0.44 | +0.43 | +0.44 | +0.42 | +0.44 |
+
+  Taking the mean of windows 5 to 9 (+0.43 degC) as the settled value, the reading is within
+  0.5 degC of it from the first window and within 0.1 degC from the third, which opens 488 us
+  after the step's end. A conversion that must hold 0.1 degC should start 0.5 ms after a supply
+  step.
 - **VREG.** VREG is a probe pin for characterisation. The follower only sources, so any load
   moves VREG and the ring's frequency (about 35 mV per e-fold of load current). Leave it
   unconnected in the product, or connect only a high-impedance probe.
 - **OSC.** OSC drives the counter's first cell, one sky130_fd_sc_hd input and its wire. A larger
   load slows OSC's edges and adds level-shifter current. With one inv_1 on OSC the ring ran at
-  226.94 kHz, and with 50 fF of wiring added at 226.93 kHz, a change of -0.006% (tt, 27 degC,
+  226.398 kHz, and with 50 fF of wiring added at 226.425 kHz, a change of +0.012% (tt, 27 degC,
   1.8 V, extracted, `signoff sim signoff/kavel_therm.toml osc --corner tt --at temp=27 --at
   vdd=1.8`, once with `--at osc_load=50f`). Place `kt_ctrl` next to the core.
 - **Leakage.** At ff, 85 degC the stray junction current on the nodes of the PTAT loop is 0.58%
