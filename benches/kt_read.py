@@ -28,9 +28,9 @@ RIPPLE_ON = 518.3e-6      # s: the ripple's amplitude steps up (benches/ripple.s
 TRIM_TEMPS = (0, 15, 20, 30, 50, 70, 85)
 ROW_TEMPS = (0, 15, 30, 50, 70, 85)
 # One-point trim (stretch row): the offset read at 50 degC, the slope held at its typical design
-# value s = (f70 - f30) / (40 K f50) = 0.4013 %/K, from
+# value s = (f70 - f30) / (40 K f50) = 0.4063 %/K, from
 # `signoff sim signoff/kavel_therm.toml trim --corner tt --samples 0` (no mismatch).
-SLOPE_TYP = 0.004013
+SLOPE_TYP = 0.004063
 
 
 class NoReading(Exception):

@@ -12,7 +12,7 @@ VMRAIL rail_pin iu_rail 0
 XRAIL vddb 0 iu_rail vreg kt_rail
 ILOAD vreg 0 80n
 VMRING ring_pin iu_ring 0
-XMD iu_ring iu_ring 0 0 sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XMD iu_ring iu_ring 0 0 sky130_fd_pr__nfet_01v8_lvt W=0.84 L=16 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 
 .control
 set num_threads=1

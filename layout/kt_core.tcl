@@ -1310,9 +1310,9 @@ proc ring_dummy {} {
     wire metal4 0.4 $short_x $middle [expr {$left + 0.5}] $middle
 }
 
-# The bias row over its two bypass MIMs, then the row of stages: a dummy column, stages 1 to 3
-# and a dummy column. RO returns from the right dummy to the left one along a track that crosses
-# every stage alike.
+# The bias row over its two bypass MIMs, with the matched lvt diode and copy in a row of their
+# own below the MIMs, then the row of stages: a dummy column, stages 1 to 3 and a dummy column.
+# RO returns from the right dummy to the left one along a track that crosses every stage alike.
 proc draw_ring {} {
     global ring
     ring_stage
@@ -1324,12 +1324,15 @@ proc draw_ring {} {
     device XCNB cap_mim_m3_1 10 10 6.43 5.2
     lassign [plate XCNB bottom] - - - cap_top
 
-    # bias row: matched lvt diode and copy, the regular copy, the pfet diode
+    # bias row: the regular copy, the pfet diode
     set pb_track [expr {$cap_top + 0.65}]
     set bias_y [expr {$pb_track + 0.75}]
-    place_row 0.0 $bias_y {XMD nfet_01v8_lvt 0.42 8} {XMC nfet_01v8_lvt 0.42 8} 0.5 \
-        {XMR nfet_01v8 0.5 8} 0.7 {XMPD pfet_01v8_lvt 1 8}
+    place_row 0.0 $bias_y 19.36 {XMR nfet_01v8 0.6 8} 0.7 {XMPD pfet_01v8_lvt 1 8}
     device XCPB cap_mim_m3_1 10 10 [expr {[spot_x XMPD ring_right] - 6.49}] 5.2
+
+    # matched lvt diode and copy, their rings 1.5 um under the MIMs' bottom plates
+    place_row 0.0 [expr {-1.5 - 2.0 * (0.84 / 2.0 + 0.785)}] {XMD nfet_01v8_lvt 0.84 16} \
+        {XMC nfet_01v8_lvt 0.84 16}
 
     # stage row, its n-well taps clear of the pfet diode's n-well
     set row [expr {[spot_y XMPD ring_top] + 0.74}]
@@ -1345,14 +1348,14 @@ proc draw_ring {} {
     tie XMD left
     tie XMC left
     tie XMR left
-    # join the bias rings to each other and to the row's
-    rect li [spot_x XMC ring_right] [expr {$bias_y - 0.085}] [spot_x XMR ring_left] \
-        [expr {$bias_y + 0.085}]
-    rect li 0.215 [spot_y XMD ring_top] 0.385 $row
+    set tap_x [expr {[spot_x XMR ring_left] + 0.215}]
+    rect li $tap_x [spot_y XMR ring_top] [expr {$tap_x + 0.17}] $row
 
-    # XCNB's bottom plate up to XMD's ring
-    via 2.0 $bias_y 0 3
-    wire metal3 0.4 2.0 $bias_y 2.0 [expr {$cap_top - 0.5}]
+    # lower rings up through XCNB's bottom plate to the left dummy's sink ring
+    set low_y [spot_y XMD ring_top]
+    via 2.0 $low_y 0 3
+    via 2.0 $row 0 3
+    wire metal3 0.4 2.0 $low_y 2.0 $row
     # load band down to the left dummy's sink ring
     set drop_y [expr {$row + $sink_top}]
     via 3.0 $drop_y 0 3
@@ -1363,15 +1366,16 @@ proc draw_ring {} {
     # IU_RING: diode, gates, XCNB's top plate, the sink gates
     diode XMD right
     gate_bar XMD XMC
-    # the wider XMR's gate contact sits higher: join it at its own height
-    set gy [spot_y XMR top]
-    rect metal1 [gate_end XMC right] [expr {$gy - 0.115}] [gate_end XMR left] [expr {$gy + 0.115}]
     lassign [spot XMD top] gx gy
     via $gx $gy 1 4
-    wire metal4 0.4 $gx [expr {$cap_top - 1.0}] $gx $gy
-    lassign [spot XMC top] gx gy
-    via $gx $gy 1 2
-    wire metal2 0.3 $gx $gy $gx [expr {$row + $iu_y}]
+    wire metal4 0.4 $gx $gy $gx [expr {[lindex [plate XCNB top] 1] + 0.6}]
+    # up between the MIMs from the lower gates to the sink gates, with XMR's gate on the way
+    set iu_riser [expr {([gate_end XMD right] + [gate_end XMC left]) / 2.0}]
+    via $iu_riser $gy 1 2
+    wire metal2 0.3 $iu_riser $gy $iu_riser [expr {$row + $iu_y}]
+    set gy [spot_y XMR top]
+    via $iu_riser $gy 1 2
+    rect metal1 $iu_riser [expr {$gy - 0.115}] [gate_end XMR left] [expr {$gy + 0.115}]
 
     # IU_RING port on the left edge, high enough to face the PTAT's slot
     set iu_x 1.5
@@ -1383,16 +1387,20 @@ proc draw_ring {} {
     tie XMPD left
     diode XMPD right
     set pb_x [expr {$right + 1.3}]
-    foreach name {XMC XMR XMPD} {
+    foreach name {XMR XMPD} {
         lassign [up $name right] px py
         wire metal2 0.3 $px $py $px $pb_track
     }
-    rect metal2 [spot_x XMC right] [expr {$pb_track - 0.15}] $pb_x [expr {$pb_track + 0.15}]
+    # XMC's drain comes up beside XCPB, clear of its capm
+    lassign [up XMC right] px py
+    wire metal2 0.3 $px $py $pb_x $py $pb_x $pb_track
     # enter XCPB's top plate from the side, so the via pad keeps 1.34 um from its capm
     lassign [plate XCPB capm] capm_x
     lassign [plate XCPB top] plate_x
     set drop_x [expr {$capm_x - 1.6}]
     via $drop_x $pb_track 2 4
+    # The track must start at the plate's drop, which lies left of XMR's drain.
+    rect metal2 [expr {$drop_x - 0.15}] [expr {$pb_track - 0.15}] $pb_x [expr {$pb_track + 0.15}]
     wire metal4 0.4 $drop_x $pb_track $drop_x [expr {$cap_top / 2.0}] [expr {$plate_x + 0.5}] \
         [expr {$cap_top / 2.0}]
     via $pb_x $pb_track 2 4
