@@ -24,9 +24,14 @@ end
 * set maxstep from the 30 degC period
 let tper = 2u
 meas tran tper trig v(osc) val=0.8 rise=10 targ v(osc) val=0.8 rise=11
-let ms = tper / 500
+let ms = tper / 1000
 set maxstep = $&ms
 set temp = $tnow
+* The ripple runs with Gear, a charge tolerance of 1e-17 C and a maxstep of a thousandth of the
+* period. The trapezoidal rule rings on the rail edges, and the default tolerance lets the step
+* grow across the bias nodes' kicks of a few femtocoulombs. Either moves the shift by more than
+* 0.1 degC, and a maxstep of period/500 reads 0.07 degC high at ss.
+option method=gear chgtol=1e-17
 alter @ven[pwl] = [ 0 0 518.3u 0 518.302u 1 1 1 ]
 tran 100n 1495u 0 $maxstep
 wrdata ripple.txt v(osc) v(vreg) i(vmb)

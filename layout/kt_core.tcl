@@ -679,6 +679,7 @@ proc draw_startup {} {
     pin PG metal3 [expr {($p1x + $p2x) / 2.0}] $pg_track
     pin NG metal2 $ng_x [expr {($ng1 + $ng2) / 2.0}]
     mark start_vss [spot_x XMG4 ring_right] [spot_y XMG4 ring_top]
+    mark start_vss_edge 0.0 [expr {$vss_top / 2.0}]
     mark start_vddb 0.0 [expr {($vddb_bottom + $vddb_top) / 2.0}]
     mark start_pg [expr {($p1x + $p2x) / 2.0}] $pg_track
     mark start_ng $ng_x [expr {($ng1 + $ng2) / 2.0}]
@@ -1544,9 +1545,9 @@ proc draw_core {} {
     mark core_iu_ring $iu_x $iu_y
 
     join_ptat
+    draw_filter
 
     # ports and probed nets
-    pin VDDB metal1 {*}[at XSTART start_vddb]
     pin VDD metal2 $vdd_x [expr {$vdd_y + 2.0}]
     pin VSS metal3 $spine_x [expr {($y1 + $y2) / 2.0}]
     pin OSC metal2 {*}[at XLS ls_osc]
@@ -1617,6 +1618,57 @@ proc join_ptat {} {
     # probed nets
     label_on xptat_vx metal3 {*}[at XPTAT ptat_vx]
     label_on xptat_vy metal2 {*}[at XPTAT ptat_vy]
+}
+
+# The bias supply filter left of the start-up: XRF from the VDDB port to the start-up's rail,
+# which carries VDDBF, and the XCF capacitors in a column of their own further left.
+proc draw_filter {} {
+    lassign [at XSTART start_vddb] rail_x rail_y
+    lassign [at XSTART start_vss_edge] - vss_y
+
+    # series pfet, gate on VSS
+    set w 0.42
+    set l 4.0
+    set ring_x [expr {$l / 2.0 + 0.715}]
+    set rx [expr {$rail_x - 2.5 - $ring_x}]
+    device XRF pfet_01v8 $w $l $rx $rail_y
+    tie XRF left
+    lassign [up XRF right] dx dy
+    wire metal2 0.3 $dx $dy $rail_x $dy
+    lassign [up XRF bottom] gx gy
+    wire metal2 0.3 $gx $gy $gx $vss_y $rail_x $vss_y
+    via $rail_x $vss_y 1 3
+    lassign [spot XRF left] px py
+    pin VDDB metal1 $px $py
+
+    # capacitor column, bottom plates joined on their metal4 strips, top plates on metal4
+    set side 29.0
+    set half [expr {$side / 2.0 + 0.93}]
+    set x [expr {$rx - $ring_x - 3.0 - $half}]
+    set y [expr {$side / 2.0 + 0.5}]
+    set names {XCFA XCFB XCFC XCFD}
+    foreach name $names {
+        device $name cap_mim_m3_1 $side $side $x $y
+        set y [expr {$y + $side + 0.4 + 1.2}]
+    }
+    set first [lindex $names 0]
+    set last [lindex $names end]
+    set strip_x [expr {[lindex [plate $first strip] 0] + 0.24}]
+    wire metal4 0.4 $strip_x [lindex [plate $first strip] 1] $strip_x [lindex [plate $last strip] 3]
+    set plate_x [expr {[lindex [plate $first top] 0] + 1.0}]
+    wire metal4 0.4 $plate_x [lindex [plate $first top] 1] $plate_x [lindex [plate $last top] 3]
+
+    # VSS: the first bottom plate across on metal3 to the start-up's rail
+    set edge_x [lindex [plate $first bottom] 2]
+    wire metal3 0.4 [expr {$edge_x - 1.0}] $vss_y $rail_x $vss_y
+
+    # VDDBF: the first top plate down, under the column and up beside the start-up to its rail wire
+    set low_y [expr {[lindex [plate $first bottom] 1] - 1.0}]
+    set riser_x [expr {$rail_x - 1.1}]
+    set join_y [expr {$rail_y + 3.0}]
+    wire metal4 0.4 $plate_x [lindex [plate $first top] 1] $plate_x $low_y $riser_x $low_y \
+        $riser_x $join_y $rail_x $join_y
+    via $rail_x $join_y 2 4
 }
 
 # ---------------------------------------------------------------- main
