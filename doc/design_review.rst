@@ -118,7 +118,13 @@ Attempts at rows that are still unmet are in ``doc/attempts.md``, and design fai
        (the layout before the cascodes were split, 0.419 degC) gave 0.289 degC. Met. Cutting NG's wiring apart in copies of the GDS and extracting each
        piece showed that 7.6 of the 12.3 fF is the gate of the start-up's assist pfet XMA (L 20,
        its body on VDDB) and all of NG's wiring only about 3 fF; rerouting the longest run on
-       metal4 saved 0.16 fF, so the wires were left as they are.
+       metal4 saved 0.16 fF, so the wires were left as they are. Read on a converged step
+       (gear, chgtol 1e-17), the extracted figure was over 0.5 degC and still rose as trtol
+       tightened; the start-up's S node lagged VDDB after each rising edge and dragged PG
+       through MPC (``doc/failures.md``). The PTAT and the start-up now run from VDDBF behind a
+       filter of about 0.2 Mohm and 6.8 pF. Extracted, gear at the period over 1000: 0.044 and
+       0.086 degC at tt, 0.039 and 0.077 degC at ss, within 0.04 degC of the period over 2000
+       (``doc/attempts.md``). Met.
    * - R14
      - f and s spread widely over the samples, which puts a 3-sigma part over 500 kHz at ff.
      - high
@@ -204,6 +210,50 @@ Attempts at rows that are still unmet are in ``doc/attempts.md``, and design fai
      - The rising edge of START is captured asynchronously and clears COUNT and DONE; its later
        level is ignored.
      - Row logic_bench, cases (a) to (c) of ``rtl/kt_ctrl_tb.sv``. Gone in RTL.
+   * - R29
+     - The supply row was read on a settled window, while the window that opens at the end of a
+       10 us step from 1.62 to 1.98 V read up to +5.08 degC on the extracted core (fs, 85 degC).
+     - high
+     - The bench prints shift_c as the larger of the first and the settled window, as the
+       ripple bench does. The cause was charge: a rise of VDDB pulls charge through PG's
+       strays to VSS-side nets, and the loop (gain 0.8) passes five times that charge as
+       mirror current over about 0.25 ms. XCDX (about 40 fF, VDDB to DX) returns the same
+       charge through XNCX, and XCDXH (0.4 pF) holds DX against fast edges. Each path's share
+       is in ``doc/failures.md``, the attempts in ``doc/attempts.md``.
+     - Row supply_shift, both windows, at every corner at 0 and 85 degC on the extracted core
+       (CI). Gear at the period over 100, 200 and 500 agree within 0.03 degC (tt 0 degC, ss
+       85 degC). Recovery record at fs, 85 degC in the datasheet (``signoff sim
+       signoff/kavel_therm.toml supply --corner fs --at temp=85 --at windows_after=9``).
+   * - R30
+     - The accuracy left no room for the reading's noise, and the trim supply was not stated.
+     - medium
+     - XMD and XMC at W 0.84 L 16, four times their area, cut the noise of one conversion by 11
+       to 13% at every corner. The rest comes mostly from the PTAT mirror (XP3 and XP5, 53% of
+       the variance at tt) and XM4 (13%), which this change leaves as they are. The datasheet
+       states the trim supply (1.8 V), the cost of a trim at one end of the supply range read at
+       the other, and the accuracy with its noise for trims on one conversion and on the mean
+       of 16, composed by ``doc/accuracy.py`` from the trim and noise runs.
+     - ``signoff sim signoff/kavel_therm_dc.toml noise --corner tt,ss,ff,sf,fs`` (schematic):
+       0.312, 0.293, 0.336, 0.258, 0.320 degC rms before and 0.271, 0.260, 0.297, 0.227, 0.286
+       after. The composed accuracy misses +-2.5 degC at 0 degC at every corner (datasheet,
+       Accuracy with noise). Open.
+   * - R31
+     - Shifts were converted to degC with the nominal slope, while the slope spreads over the
+       samples (0.314 to 0.527 %/K at tt, extracted).
+     - medium
+     - The supply and ripple benches run once, outside CI, on the sample of least slope at tt
+       and ss (``make lowslope``, ``signoff/kavel_therm_lowslope.toml``,
+       ``benches/lowslope.py``). The script checks that its draw is the sample's by its f70 -
+       f30 against the trim bench's.
+     - LOWSLOPE_RUN
+   * - R32
+     - osc.sp left OSC open while the typ and power decks load it, and the datasheet gave
+       figures with no run (the start-up's 60%, the supply's 5 degC).
+     - low
+     - OSC drives one sky130_fd_sc_hd__inv_1, and ``osc_load`` adds wiring. The unsourced
+       start-up figure is gone, and the supply figure is replaced by the recovery record.
+     - ``signoff sim signoff/kavel_therm.toml osc --corner tt --at temp=27 --at vdd=1.8``,
+       with and without ``--at osc_load=50f``: 226.398 and 226.425 kHz (extracted). Gone.
    * - R33
      - The leakage bench summed only PG, VX, VY and ring stage 1, and left out half the PTAT's
        nodes: NB carries about VY's junction area (pair B's drains and XC2's), and NG, NC, DX,

@@ -140,6 +140,39 @@ Time step, extracted, gear: maxstep at the 30 degC period over 100, 200 and 500.
 
 The three agree within 0.03 degC, so the bench uses the period over 100.
 
+## ripple_shift on a converged step (row ripple_shift; R13)
+
+Runs: `signoff sim signoff/kavel_therm.toml ripple --corner tt` and `--corner ss` (extracted),
+and decks built from their run folders with one setting or one node changed. Figures are first /
+settled window in degC.
+
+Time step and method, on the core with XCDX and XCDXH and no filter:
+
+| setting | tt | ss |
+|---|---|---|
+| trap, period/500 (the deck as it was) | 0.362 / 0.512 | 0.349 / 0.491 |
+| trap, period/500, chgtol 1e-17 | 0.429 / 0.646 | |
+| gear, period/500, chgtol 1e-17 | 0.436 / 0.655 | 0.418 / 0.654 |
+| gear, period/1000, chgtol 1e-17 | 0.449 / 0.688 | 0.432 / 0.677 |
+| gear, period/500, chgtol 1e-17, trtol 1 | 0.546 / 0.916 | |
+| gear, period/500, chgtol 1e-17, trtol 0.3 | 0.697 / not settled | |
+
+The figure rose with every tightening of trtol, so it did not converge, and it was over the limit
+at every setting that read the kicks.
+
+| # | change | tt | ss | result |
+|---|---|---|---|---|
+| 1 | ideal 100 kohm and 5 pF between the VDDB pin and the PTAT and start-up (trtol 1) | 0.175 / 0.384 | | met, under the aim of 0.25 in the first window only |
+| 2 | ideal 200 kohm and 10 pF (trtol 1) | 0.013 / 0.030 | | met |
+| 3 | drawn: XRF pfet W 0.42 L 8 and three 29 x 29 MIMs (about 5.1 pF) | 0.027 / 0.055 | 0.026 / 0.057 | rejected: headroom 0.092 V at fs |
+| 4 | **drawn: XRF W 0.42 L 4 and four 29 x 29 MIMs (about 6.8 pF), kept** | 0.044 / 0.086 | 0.039 / 0.077 | met, within the aim |
+
+Attempt 4 at gear with chgtol 1e-17 reads 0.063 / 0.127 (tt) and 0.063 / 0.149 (ss) at the
+period over 500, 0.044 / 0.086 and 0.039 / 0.077 over 1000, and 0.025 / 0.050 and 0.022 / 0.042
+over 2000; trtol 1 moved the figure at the period over 500 by 0.002. The bench uses the period
+over 1000, which agrees with the period over 2000 within 0.04 degC in both windows at both
+corners. Its ripple_vpp = 0 run at tt reads 0.0004 / 0.0001.
+
 ## The ring's bias chain sized for matching (R14; rows f85_ff_samples, f0_ss_samples)
 
 The review put the frequency and slope spread over the samples on the ring's bias mirrors

@@ -52,6 +52,22 @@ fix now in the sources. Newest last within each block.
   +0.21% (0.053% a fF), at every corner alike, because the balance is of charge, not of gm.
   Without XCDXH the ripple shift at tt rose from +0.12 to +0.33% of f.
 
+- **The ripple shift was over 0.5 degC once read on a converged step (R13).** The 1 MHz, 100
+  mVpp square on the rail read +0.42 degC at tt with trap at the period over 500, but the figure
+  moved with the step: gear with chgtol 1e-17 read 0.66 settled, and tightening trtol to 1 and
+  0.3 took it to 0.92 and past 1.2 degC without settling. All of it came through VDDB (ripple on
+  VDD alone read -0.002). Each rising edge left the start-up's sense node S about 84 mV below
+  VDDB for the whole high half, because only MPC's few nA of surplus recharge it, while it
+  recovered within 10 mV after falling edges. MPC, in triode with its gate on PG, turned that
+  lopsided lag into a lag of PG (1.6 mV after rising edges, 0.3 mV after falling ones), and
+  every mirror unit ran +0.17% within microseconds. Kicks on the PTAT's nfet-side nodes (NG, NB,
+  NC, DX, VX, VY) added a slower part, about a third of the settled figure, which the loop
+  integrates over 150 to 200 us. Ideal 5 pF from S to VDDB cut the first window from 0.55 to
+  0.28 degC. Fix: the PTAT and the start-up run from VDDBF behind XRF (a pfet of about 0.2 Mohm)
+  and 6.8 pF of MIM, a time constant of about 1.3 us, which reads 0.04 / 0.09 degC at tt and
+  0.04 / 0.08 at ss (first / settled). A 0.42/8 pfet with 5.1 pF read lower but dropped twice as much
+  and took the headroom row to 0.092 V at fs.
+
 ## kt_startup
 - **A pfet kick could not start the core.** A pfet kick gated by the sense node S could pull PG
   no lower than S + |Vth|, about 1.1 V: not enough to turn the mirror on. Fix: an nfet kick
