@@ -133,7 +133,7 @@ def slope_per_k(f30, f70):
 
 
 RIPPLE_BEFORE = 2          # clean windows before the ripple's onset
-RIPPLE_AFTER = 4           # windows read after the ripple's onset
+RIPPLE_AFTER = 3           # least windows read after the ripple's onset; the second settles at tt and ss
 STEP_BEFORE = 2            # windows at 1.62 V before the step (gear: the two agree within 0.001%)
 STEP_AFTER = 7             # least windows read after the supply step; a longer run reads all it holds
 STEP_END = SETTLE + STEP_BEFORE * WINDOW + 10e-6   # s: the end of the 10 us step (benches/supply.sp)

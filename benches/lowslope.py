@@ -15,7 +15,8 @@ import kt_read  # noqa: E402
 # The sample of least slope at each corner, from the CI trim bench: seed, slope (%/K), f30 and
 # f70 (kHz). Signoff seeds sample N of a row with samples with N itself.
 SAMPLES = {
-    "tt": (20, 0.3143, 313.3052, 355.2434),
+    "tt": (28, 0.3478, 274.4760, 315.4302),
+    "ss": (28, 0.3555, 235.4052, 271.3871),
 }
 # The shift benches read f30 and f70 over one window, the trim bench over 20 periods, and the
 # ripple bench at 1.8 V; on the same sample f70 - f30 agrees within this share.

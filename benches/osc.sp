@@ -23,7 +23,7 @@ save v(osc) v(vreg) i(vmb)
 * Use gear with a 25 ns maxstep, and relax the truncation-error control (chgtol, trtol) so that
 * the maxstep alone sets the step, because trap at its default 100 ns step reads up to 0.3% high.
 * The window then reads within 0.05% of gear at 5 or 10 ns, in about 0.6 times the iterations.
-option method=gear klu chgtol=1e-13 trtol=30
+option method=gear chgtol=1e-13 trtol=30
 tran 100n 254.2u 0 25n
 set wr_singlescale
 set wr_vecnames

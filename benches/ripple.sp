@@ -1,6 +1,7 @@
 kavel-therm ripple bench: reading shift with 100 mVpp, 1 MHz ripple on the rail
 * The square wave runs from t = 0 at zero amplitude, so that clean and rippled windows share
-* the same breakpoints. ripple_vpp = 0 checks the bench itself.
+* the same breakpoints. ripple_vpp = 0 checks the bench itself. Two clean windows, then three
+* with the ripple.
 .include design/kt_core.sp
 .param ripple_vpp = 0.1
 VSQ sq 0 PULSE(-0.5 0.5 0 2n 2n 498n 1u)
@@ -33,7 +34,7 @@ set temp = $tnow
 * 0.1 degC, and a maxstep of period/500 reads 0.07 degC high at ss.
 option method=gear chgtol=1e-17
 alter @ven[pwl] = [ 0 0 518.3u 0 518.302u 1 1 1 ]
-tran 100n 1495u 0 $maxstep
+tran 100n 1251u 0 $maxstep
 wrdata ripple.txt v(osc) v(vreg) i(vmb)
 .endc
 .end

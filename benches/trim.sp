@@ -17,9 +17,10 @@ save v(osc) i(vmb)
 set wr_singlescale
 set wr_vecnames
 
-* Use trap with a 25 ns maxstep, because it takes about 20% fewer iterations than gear at 20 ns
-* and reads as close to gear at 5 ns (trim errors within 0.06 degC, against 0.08).
-option method=trap klu
+* Use trap with a 25 ns maxstep and reltol 3e-4, which read within 0.06 degC of gear at 5 ns
+* in about two thirds of the CPU time of gear at 20 ns. KLU is left out, because with it the
+* operating point of one ff sample at 20 degC failed and the ring started late.
+option method=trap reltol=3e-4
 foreach tc 0 15 20 30 50 70 85
   set temp = $tc
   tran 100n 225u 0 25n
