@@ -229,7 +229,8 @@ Attempts at rows that are still unmet are in ``doc/attempts.md``, and design fai
      - medium
      - XMD and XMC at W 0.84 L 16, four times their area, cut the noise of one conversion by 11
        to 13% at every corner. The rest comes mostly from the PTAT mirror (XP3 and XP5, 53% of
-       the variance at tt) and XM4 (13%), which this change leaves as they are. The datasheet
+       the variance at tt) and XM4 (13%), from a diagnostic ``.noise`` run weighted as the bench
+       weights its total (not kept), which this change leaves as they are. The datasheet
        states the trim supply (1.8 V), the cost of a trim at one end of the supply range read at
        the other, and the accuracy with its noise for trims on one conversion and on the mean
        of 16, composed by ``doc/accuracy.py`` from the trim and noise runs.

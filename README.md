@@ -21,7 +21,7 @@ two-point trim at 30 and 70 degC maps the count to temperature. It is specified 
 | kt_rail | `design/kt_rail.sp` | VREG near 0.92 V: two nfet diodes on IU set the gate of an nfet_01v8_lvt follower (body on VREG, deep n-well), MIM decoupling |
 | kt_ring | `design/kt_ring.sp` | three current-comparator stages: each output rises at Ip/C to the next stage's nfet threshold at Ip (CTAT), which sets the period |
 | kt_lshift | `design/kt_lshift.sp` | restoring inverters on VREG, a cross-coupled level shifter to VDD, an output inverter |
-| kt_core | `design/kt_core.sp`, `layout/kt_core.tcl` | the five blocks joined; drawn by one Magic Tcl script from the kit's device generators (17,077 um2) |
+| kt_core | `design/kt_core.sp`, `layout/kt_core.tcl` | the five blocks joined, with the bias filter (a pfet of about 0.2 Mohm and 6.8 pF of MIM) that feeds kt_ptat and kt_startup from VDDB; drawn by one Magic Tcl script from the kit's device generators (22,472 um2) |
 | kt_ctrl | `rtl/kt_ctrl.sv`, `flow/` | conversion control: START edge, window of WINDOW CLK32K cycles, 12-bit saturating ring counter, DONE; through the stock OpenROAD flow on sky130_fd_sc_hd |
 | model | `model/kt_core_model.sv` | timed SystemVerilog model of kt_core: IU(T, VDD), VREG(T, VDD, load) and the ring's f(IU, VREG, T), its parameters fitted from block benches at each corner |
 
@@ -71,7 +71,7 @@ power and the typ bench at tt).
 | logic_bench (RTL bench, Icarus) | 0 failures, the conversions on the model included | - | - | 0 |
 | logic_setup_slack / logic_hold_slack | - | - | 3.478 ns (slow) / 0.205 ns (fast), routed | >= 0 ns |
 | logic_routed | - | - | 0 violations | 0 |
-| core area | - | - | 17,077 um2 | 0.02 mm2 aimed at, 0.025 at most |
+| core area | - | - | 22,472 um2 | 0.02 mm2 aimed at, 0.025 at most |
 | trim_error_20_70 (stretch) | - | -0.43 degC (sf) | -0.42 degC (sf) | +-1.0 degC |
 | one_point_error (stretch, tt) | - | +12.9 degC; 63 of 180 outside | -18.4 degC; 54 of 180 outside | +-3.0 degC, missed |
 | slope (stretch) | - | 0.286 %/K (fs); 99 of 150 under | 0.296 %/K (fs); 53 of 150 under | >= 0.4 %/K, missed |

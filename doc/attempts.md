@@ -197,7 +197,10 @@ f30 208 to 339 kHz and s 0.32 to 0.49 %/K, so the spread did not move. The core 
 at 30 degC spreads with sigma of ln I 0.160 over the same 8 samples: f follows the PTAT current,
 and the ring's bias chain does not set the spread. The largest term there is the pfet mirror:
 two W 2 L 20 units differ by about 3.5% (sigma), which the copy turns into nUT x 3.5% = 1.3 mV of
-VX - VY, and IU moves about 9%/mV with it. The ring keeps its W 1 L 8 and W 0.42 L 8 bias devices.
+VX - VY, and IU moves about 9%/mV with it. The ring kept its W 1 L 8 and W 0.42 L 8 bias devices
+here. Its lvt diode and copy later went to W 0.84 L 16 for their flicker noise (R30), which a
+paired run of 12 schematic samples at fs showed to leave the slope's spread and the trim error's
+spread as they were.
 Its stage loads grew from 4 x 4 to 4.5 x 4.5 um, which lowers f by about 20% so that the sample
 spread sits inside 100 to 500 kHz at ss, 0 degC and ff, 85 degC with room for the drawn wiring.
 Once the core was drawn, its wiring added about 8 fF on N1 and N2 and 21 fF on RO (extracted), so

@@ -4,8 +4,9 @@ kavel-therm is a die-temperature monitor for SKY130. A subthreshold self-cascode
 starves a three-stage ring oscillator that runs on a local rail near 0.92 V. The ring's output is
 restored, shifted to 1.8 V and counted by `kt_ctrl` over 256 cycles of the chip's 32.768 kHz
 clock. After a two-point trim at 30 and 70 degC the count reads temperature within +-2.5 degC
-from 0 to 85 degC. The analog core draws about 0.40 uW from the shared 1.8 V rail and occupies
-17,077 um2.
+from 0 to 85 degC over the mismatch samples. The reading's noise comes on top of that, and the
+section Accuracy with noise gives the sum. The analog core draws about 0.40 uW from the shared 1.8 V rail and occupies
+22,472 um2.
 
 ```
  VDDB 1.8V ──► kt_ptat ──IU──► kt_rail (2 diodes + lvt follower + MIM) ──VREG ~0.92V─┐
@@ -22,6 +23,7 @@ from 0 to 85 degC. The analog core draws about 0.40 uW from the shared 1.8 V rai
 | kt_rail | VREG, one nfet_01v8_lvt source follower in its own p-well, its gate on two diodes biased by IU |
 | kt_ring | three current-starved stages whose slow edges end at the next stage's CTAT nfet threshold |
 | kt_lshift | restoring inverters on VREG, a cross-coupled level shifter and an output inverter on VDD |
+| bias filter | in kt_core: a pfet of about 0.2 Mohm from VDDB and 6.8 pF of MIM, the supply VDDBF of kt_ptat and kt_startup (time constant about 1.3 us) |
 | kt_ctrl | conversion control in synthesisable SystemVerilog on sky130_fd_sc_hd |
 
 ![Layout of kt_core](kt_core_layout.png)
@@ -30,7 +32,7 @@ from 0 to 85 degC. The analog core draws about 0.40 uW from the shared 1.8 V rai
 
 | pin | block | direction | domain | description |
 |---|---|---|---|---|
-| VDDB | kt_core | supply | 1.8 V | bias supply of the PTAT source, the start-up and the rail's diodes, about 100 nA |
+| VDDB | kt_core | supply | 1.8 V | bias supply of the PTAT source and the start-up, through the core's own filter, about 100 nA |
 | VDD | kt_core | supply | 1.8 V | drain of the rail follower and supply of the level shifter, about 120 nA at tt |
 | VSS | kt_core | ground | | analog ground, tied to the logic's ground |
 | OSC | kt_core | output | 1.8 V | ring frequency, 100 to 500 kHz, full swing; drives one sky130_fd_sc_hd input (the counter's first cell) |
@@ -98,7 +100,7 @@ typ is tt.
 | PTAT loop gain | 0 and 85 degC | 0.793 (ff, 85 degC) | 0.801 / 0.793 | 0.801 (sf, 0 degC) | | schematic | DC |
 | stray current on the PTAT and ring nodes | ff, 85 degC | | | 0.580 | % of IU | schematic | DC |
 | error after a one-point trim at 50 degC | tt, 30 samples, fixed slope | -18.4 | | +15.1 | degC | extracted | CI |
-| core area | | | 17,077 | | um2 | layout | `make layout` |
+| core area | | | 22,472 | | um2 | layout | `make layout` |
 
 Typ with two values is at 0 / 85 degC. Two rows miss the project's aims. The stray current on the
 PTAT and ring nodes is 0.580% of IU against the 0.08% budgeted for it, summed over every node of
@@ -114,11 +116,11 @@ compares the model with the extracted core at six temperatures:
 
 | corner | 0 degC | 15 degC | 30 degC | 50 degC | 70 degC | 85 degC |
 |---|---|---|---|---|---|---|
-| tt | -0.043% | -0.048% | -0.048% | -0.066% | -0.096% | -0.115% |
-| ss | -0.040% | -0.020% | -0.012% | -0.016% | -0.038% | -0.044% |
-| ff | -0.085% | -0.091% | -0.111% | -0.135% | -0.165% | -0.201% |
-| sf | -0.052% | -0.022% | -0.021% | -0.011% | -0.002% | -0.033% |
-| fs | -0.097% | -0.117% | -0.134% | -0.142% | -0.141% | -0.157% |
+| tt | -0.033% | -0.039% | -0.040% | -0.057% | -0.085% | -0.103% |
+| ss | -0.035% | -0.009% | +0.003% | -0.000% | -0.029% | -0.038% |
+| ff | -0.076% | -0.085% | -0.101% | -0.128% | -0.158% | -0.190% |
+| sf | -0.046% | -0.014% | -0.016% | +0.000% | +0.000% | -0.024% |
+| fs | -0.089% | -0.107% | -0.123% | -0.132% | -0.129% | -0.143% |
 
 (`signoff sim signoff/kavel_therm.toml model --corner C`, row model_error, +-0.5%.)
 
@@ -191,15 +193,19 @@ devices are silent in a transient. `benches/noise.sp` takes the noise of the sta
 drive (VREG - PB) from `.noise` with the ring held, converts it to frequency noise with the
 ring's sensitivity from a transient step on PB, and integrates it over the window's sinc
 response down to 0.01 Hz. The starve devices' own flicker and white noise are added. The input
-devices' noise is not included. The bias chain's flicker noise dominates.
+devices' noise is not included. Flicker noise of the bias chain dominates: at tt the PTAT
+mirror's XP3 and XP5 give about half of the variance, XM4 an eighth, and the ring's lvt diode
+and copy XMD and XMC, drawn at four times their first area for this reason, under a tenth (a
+diagnostic run of the noise deck's `.noise` with each device's spectrum weighted as the bench
+weights the total, schematic, not kept in the repository).
 
 | corner | rms noise of one reading | rms difference of two readings / sqrt 2 |
 |---|---|---|
-| tt | 2.9 counts, 0.31 degC | 1.4 counts, 0.15 degC |
-| ss | 2.5 counts, 0.29 degC | 1.1 counts, 0.14 degC |
-| ff | 3.5 counts, 0.34 degC | 1.7 counts, 0.16 degC |
-| sf | 3.0 counts, 0.26 degC | 1.4 counts, 0.12 degC |
-| fs | 2.5 counts, 0.32 degC | 1.1 counts, 0.15 degC |
+| tt | 2.5 counts, 0.27 degC | 1.3 counts, 0.14 degC |
+| ss | 2.1 counts, 0.26 degC | 1.0 counts, 0.13 degC |
+| ff | 3.2 counts, 0.30 degC | 1.6 counts, 0.15 degC |
+| sf | 2.6 counts, 0.23 degC | 1.3 counts, 0.12 degC |
+| fs | 2.1 counts, 0.29 degC | 1.1 counts, 0.14 degC |
 
 These figures are estimates on the schematic (`signoff sim signoff/kavel_therm_dc.toml noise
 --corner tt,ss,ff,sf,fs`). The counts are at the schematic's frequency, about 20% above the
@@ -207,6 +213,36 @@ drawn core's, and the degC figures scale out to first order. The flicker part gr
 log of the lowest frequency, so the second column, which does not depend on it, is the better
 guide to the scatter between successive readings. Averaging readings reduces the white part
 only.
+
+## Accuracy with noise
+
+Take the trim at 1.8 V. A trim taken at one end of the supply range and read at the other adds the
+settled supply shift to the reading, at most 0.41 degC (ff and fs, 85 degC, the supply_shift
+row's settled window in CI).
+
+A trim made on single conversions carries their noise into every later reading, most at 0 degC,
+which lies furthest outside the trim points: there the reading's noise is about 2.3 times that of
+one conversion. The table composes the accuracy as the trim bench's worst error over its 30
+samples plus and minus three times the rms noise that the reading formula carries from the
+reading and from the two trim points, at the worst of the six temperatures. It is composed from
+two runs that were not simulated together: the trim bench of the CI run (`signoff run
+signoff/kavel_therm.toml`, extracted, 30 samples a corner) and the noise bench (`signoff sim
+signoff/kavel_therm_dc.toml noise --corner tt,ss,ff,sf,fs`, schematic), by `python3
+doc/accuracy.py --trim TRIM_RUN --noise NOISE_RUN`, where each argument is that run's folder.
+
+| corner | trim error, 30 samples | noise of one conversion | trim on one conversion at each point | trim on the mean of 16 at each point |
+|---|---|---|---|---|
+| tt | -0.81 to +0.74 degC | 0.271 degC | -2.67 to +2.60 degC | -2.35 to +2.28 degC |
+| ss | -1.29 to +0.31 degC | 0.260 degC | -3.07 to +1.93 degC | -2.76 to +1.62 degC |
+| ff | -0.72 to +1.03 degC | 0.296 degC | -2.75 to +3.07 degC | -2.40 to +2.71 degC |
+| sf | -1.14 to +0.28 degC | 0.228 degC | -2.71 to +1.46 degC | -2.44 to +1.24 degC |
+| fs | -1.18 to +0.67 degC | 0.286 degC | -3.14 to +2.63 degC | -2.80 to +2.30 degC |
+
+Every bound lies at 0 degC. With trims on single conversions no corner holds +-2.5 degC at three
+times the noise, and with trims on the mean of 16 conversions only tt and sf do. Averaging helps
+less than the square root of 16, because the noise is mostly flicker: the mean of 16 back-to-back
+conversions has 0.77 times the noise of one. Average at least 16 conversions at each trim point,
+and average readings where the application allows.
 
 ## Stability
 
@@ -244,8 +280,10 @@ The core reaches 90% of its final current, with the ring running, within
 
 - **Shared rail.** VDDB and VDD may share the 1.8 V rail with switching logic. 100 mVpp of 1 MHz
   square ripple through 20 ohm shifts the reading by at most 0.42 degC (tt, extracted, CI).
-  The PG bypass holds the mirror's gate to VDDB, so route VDDB to the core with a low impedance
-  and keep large logic currents off its last few tens of microns.
+  The PTAT source and the start-up run from VDDBF behind the core's filter (about 0.2 Mohm and
+  6.8 pF), so the rail's fast edges reach them slowed to about 1.3 us, and VDD feeds only the
+  follower's drain and the level shifter. The filter drops about 15 mV, so route VDDB to the
+  core with a low impedance and keep large logic currents off its last few tens of microns.
 - **Supply steps.** A step from 1.62 to 1.98 V in 10 us moves the reading by no more than the
   supply_shift row's limit of +-1.0 degC, both in the window that opens at the step's end and
   once settled (CI, extracted, every corner at 0 and 85 degC; the electrical table gives both).
@@ -256,9 +294,9 @@ The core reaches 90% of its final current, with the ring running, within
   | window after the step's end | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 |
   |---|---|---|---|---|---|---|---|---|---|
   | opens at (us) | 0 | 244 | 488 | 732 | 977 | 1221 | 1465 | 1709 | 1953 |
-  | reading shift (degC) | +0.08 | +0.33 | +0.41 | +0.42 | +0.44 | +0.43 | +0.44 | +0.42 | +0.44 |
+  | reading shift (degC) | +0.12 | +0.34 | +0.41 | +0.44 | +0.45 | +0.45 | +0.44 | +0.45 | +0.46 |
 
-  Taking the mean of windows 5 to 9 (+0.43 degC) as the settled value, the reading is within
+  Taking the mean of windows 5 to 9 (+0.45 degC) as the settled value, the reading is within
   0.5 degC of it from the first window and within 0.1 degC from the third, which opens 488 us
   after the step's end. A conversion that must hold 0.1 degC should start 0.5 ms after a supply
   step.

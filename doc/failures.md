@@ -272,6 +272,12 @@ and went back to 4 x 4 um once the drawn wiring added 8 to 21 fF a stage (doc/at
   for 35% more run time; the fourth window stays. The sweeps at the five corners with gear read
   at most +0.469 degC (schematic) and +0.473 degC (extracted, without `--schematic`), both at fs,
   85 degC.
+- **One trim sample's operating point failed with KLU.** In the first CI run of the trim bench
+  with `option klu`, ff sample 18 at 20 degC failed dynamic gmin, true gmin and source stepping,
+  ngspice fell back to a transient start, and the ring ran only 14 whole periods by 225 us, so
+  the sample printed no figure. The same deck with the sparse solver found the operating point
+  at once, and the sample read its seven temperatures (207.84 kHz at 20 degC). Fix: the trim and
+  osc benches leave KLU out.
 
 ## kt_ctrl
 - The notes of the first RTL cut (a START handshake lock-up, the acknowledge level, the name of
