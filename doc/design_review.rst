@@ -223,7 +223,10 @@ Attempts at rows that are still unmet are in ``doc/attempts.md``, and design fai
      - Row supply_shift, both windows, at every corner at 0 and 85 degC on the extracted core
        (CI). Gear at the period over 100, 200 and 500 agree within 0.03 degC (tt 0 degC, ss
        85 degC). Recovery record at fs, 85 degC in the datasheet (``signoff sim
-       signoff/kavel_therm.toml supply --corner fs --at temp=85 --at windows_after=9``).
+       signoff/kavel_therm.toml supply --corner fs --at temp=85 --at windows_after=9``). CI,
+       with the bias filter of R13: first window -0.711 (ss, 85 degC) to +0.584 degC (ff, 85
+       degC), settled +0.209 to +0.414 degC. Met, and within the aim of +-0.5 degC except the
+       first window at ss, 0 and 85 degC, and ff, 85 degC.
    * - R30
      - The accuracy left no room for the reading's noise, and the trim supply was not stated.
      - medium
@@ -246,7 +249,11 @@ Attempts at rows that are still unmet are in ``doc/attempts.md``, and design fai
        and ss (``make lowslope``, ``signoff/kavel_therm_lowslope.toml``,
        ``benches/lowslope.py``). The script checks that its draw is the sample's by its f70 -
        f30 against the trim bench's.
-     - LOWSLOPE_RUN
+     - ``make lowslope`` (``signoff sim signoff/kavel_therm_lowslope.toml supply_sample
+       ripple_sample``, extracted), on sample 28 at tt (0.348 %/K) and at ss (0.356 %/K) of the
+       CI trim run, first / settled in degC: supply at tt -0.121 / +0.229 (0 degC) and -0.010 /
+       +0.355 (85 degC), at ss -0.670 / +0.332 and -0.777 / +0.278; ripple +0.039 / +0.067 at
+       tt and +0.034 / +0.063 at ss. Every figure is within its row's limit. Gone.
    * - R32
      - osc.sp left OSC open while the typ and power decks load it, and the datasheet gave
        figures with no run (the start-up's 60%, the supply's 5 degC).

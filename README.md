@@ -49,36 +49,38 @@ power and the typ bench at tt).
 
 | row | model | schematic | extracted | limit |
 |---|---|---|---|---|
-| trim_error | -1.01 degC (ss, 1 degC steps, counts quantised) | -1.88 degC (ss) | -1.80 degC (fs) | +-2.5 degC |
-| ring_frequency (0 to 85 degC) | 172.9 (ss, 0 degC) to 324.6 kHz (ff, 85 degC) | 206.99 (ss, 0 degC, 1.62 V) to 398.70 kHz (ff, 85 degC, 1.98 V) | 173.38 (ss, 0 degC, 1.62 V) to 325.64 kHz (ff, 85 degC, 1.98 V) | 100 to 500 kHz |
-| model_error (0, 15, 30, 50, 70, 85 degC) | -0.201% (ff, 85 degC) against the extracted core | - | - | +-0.5% |
-| model_vreg (own row) | -0.205 mV (fs, 70 degC) | - | - | +-0.5 mV |
+| trim_error | -0.87 degC (sf, 1 degC steps, counts quantised) | -1.88 degC (ss) | -1.29 degC (ss) | +-2.5 degC |
+| ring_frequency (0 to 85 degC) | 167.9 (ss, 0 degC) to 325.2 kHz (ff, 85 degC) | 206.99 (ss, 0 degC, 1.62 V) to 398.70 kHz (ff, 85 degC, 1.98 V) | 167.92 (ss, 0 degC, 1.62 V) to 325.73 kHz (ff, 85 degC, 1.98 V) | 100 to 500 kHz |
+| model_error (0, 15, 30, 50, 70, 85 degC) | -0.190% (ff, 85 degC) against the extracted core | - | - | +-0.5% |
+| model_vreg (own row) | +0.237 mV (ss) | - | - | +-0.5 mV |
 | count against f x window | 0 failures (RTL bench on the model, 5 corners, +-1 count) | - | - | +-1 count |
-| count_error | - | -0.40 (ss) | -0.42 (ff) | +-1 count |
-| main_function_typ (tt) | - | +0.16 | -0.31 | +-1 count |
-| typ_frequency (own row, tt) | - | 273.77 kHz | 226.54 kHz | 100 to 500 kHz |
-| supply_shift (settled window) | - | +0.469 degC (fs, 85 degC) | +0.473 degC (fs, 85 degC) | +-1.0 degC |
-| ripple_shift (tt, ss) | - | +0.226 degC (tt) | +0.424 degC (tt) | +-0.5 degC |
-| analog_power (tt) | - | 0.388 uW | 0.402 uW | <= 0.8 uW |
-| startup_time | - | 1272.4 us (sf, 0 degC) | 1392.5 us (sf, 0 degC) | <= 2000 us |
-| brownout_time (own row) | - | 705.8 us (sf, 0 degC) | 786.1 us (sf, 0 degC) | <= 2000 us |
-| f85_ff_samples (own row, 30 samples) | - | 507.5 kHz (one sample of 30 over) | 411.6 kHz | <= 500 kHz |
-| f0_ss_samples (own row, 30 samples) | - | 144.3 kHz | 102.5 kHz | >= 100 kHz |
-| headroom (own row, DC) | - | 0.1112 V (ff) | - | >= 0.1 V |
+| count_error | - | -0.40 (ss) | -0.57 (ff) | +-1 count |
+| main_function_typ (tt) | - | +0.16 | -0.49 | +-1 count |
+| typ_frequency (own row, tt) | - | 273.77 kHz | 223.17 kHz | 100 to 500 kHz |
+| supply_shift (larger of first and settled window) | - | +0.469 degC settled (fs, 85 degC), before R29 | -0.711 degC first (ss, 85 degC); settled +0.414 (ff, 85 degC) | +-1.0 degC |
+| ripple_shift (tt, ss) | - | +0.226 degC (tt) | +0.088 degC (tt) | +-0.5 degC |
+| analog_power (tt) | - | 0.388 uW | 0.401 uW | <= 0.8 uW |
+| startup_time | - | 1272.4 us (sf, 0 degC) | 1355.6 us (sf, 0 degC) | <= 2000 us |
+| brownout_time (own row) | - | 705.8 us (sf, 0 degC) | 400.1 us (ff, 0 degC) | <= 2000 us |
+| f85_ff_samples (own row, 30 samples) | - | 507.5 kHz (one sample of 30 over) | 382.1 kHz | <= 500 kHz |
+| f0_ss_samples (own row, 30 samples) | - | 144.3 kHz | 126.2 kHz | >= 100 kHz |
+| headroom (own row, DC) | - | 0.1074 V (fs) | - | >= 0.1 V |
 | lshift_ratio (own row, DC) | - | 3.82 (fs, 1.98 V, 0 degC) | - | >= 2 |
-| loop_gain (own row, DC, 0 and 85 degC) | - | 0.801 (tt, 0 degC) | - | <= 1 |
-| leakage (own row, DC) | - | 0.5802% of IU (ff, 85 degC) | - | <= 0.08% (pending) |
+| loop_gain (own row, DC, 0 and 85 degC) | - | 0.801 (sf, 0 degC) | - | <= 1 |
+| leakage (own row, DC) | - | 0.5794% of IU (ff, 85 degC) | - | <= 0.08% (pending) |
 | logic_bench (RTL bench, Icarus) | 0 failures, the conversions on the model included | - | - | 0 |
 | logic_setup_slack / logic_hold_slack | - | - | 3.478 ns (slow) / 0.205 ns (fast), routed | >= 0 ns |
 | logic_routed | - | - | 0 violations | 0 |
 | core area | - | - | 22,472 um2 | 0.02 mm2 aimed at, 0.025 at most |
-| trim_error_20_70 (stretch) | - | -0.43 degC (sf) | -0.42 degC (sf) | +-1.0 degC |
-| one_point_error (stretch, tt) | - | +12.9 degC; 63 of 180 outside | -18.4 degC; 54 of 180 outside | +-3.0 degC, missed |
-| slope (stretch) | - | 0.286 %/K (fs); 99 of 150 under | 0.296 %/K (fs); 53 of 150 under | >= 0.4 %/K, missed |
+| trim_error_20_70 (stretch) | - | -0.43 degC (sf) | -0.27 degC (sf) | +-1.0 degC |
+| one_point_error (stretch, tt) | - | +12.9 degC; 63 of 180 outside | +9.6 degC; 50 of 180 outside | +-3.0 degC, missed |
+| slope (stretch) | - | 0.286 %/K (fs); 99 of 150 under | 0.317 %/K (fs); 66 of 150 under | >= 0.4 %/K, missed |
 
-The schematic carries none of the drawn wiring, so its ring runs about 20% faster than the
-extracted core's. On it one of the 30 samples at ff reads 507.5 kHz at 85 degC; the row
-f85_ff_samples is the drawn ring's and holds on the extracted core, 411.6 kHz at most. The model
+The schematic column of the transient rows is from before the bias filter and the redrawn ring
+bias (R13, R30) and was not run again; the DC rows and the extracted column are the CI run of
+this design. The schematic carries none of the drawn wiring, so its ring runs about 20% faster
+than the extracted core's. On it one of the 30 samples at ff reads 507.5 kHz at 85 degC; the row
+f85_ff_samples is the drawn ring's and holds on the extracted core, 382.1 kHz at most. The model
 carries the drawn ring's wiring (34.0 fF on N1, N2 and RO, read from the extracted netlist), so it
 follows the extracted core.
 
@@ -97,6 +99,11 @@ pending list, `signoff/pending`.
 
     make typ     # the whole sensor at 27 degC (extracted kt_core + kt_ctrl in d_cosim): frequency, core current, count
     make test    # the RTL and model benches, the measurement tests, the flow, then signoff run on the three configurations
+
+`.ci/run` prints its wall and CPU time at the end. Its last run on a clean clone took 2,169 s
+on 8 cores and 225 CPU-minutes (the trim bench's 150 runs 99 of them, the supply bench 31, the
+ripple and frequency benches 20 each, start-up 18, brown-out 13 and the model bench 11), which
+is still over the 30 minutes that CI is allowed.
 
 | configuration | kind | what it judges |
 |---|---|---|

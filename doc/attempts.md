@@ -129,7 +129,11 @@ Attempt 2 at each corner, first / settled: tt -0.059 / +0.282 (0 degC) and -0.05
 (85 degC); ss -0.569 / +0.287 and -0.716 / +0.294; ff +0.472 / +0.302 and +0.590 / +0.399; sf
 -0.034 / +0.315 and -0.160 / +0.264; fs +0.109 / +0.336 and +0.128 / +0.415. The aim of +-0.5
 degC is missed at ss and ff, 85 degC: XCDX is matched to PG's drawn strays at tt, and the MIM
-and the wiring capacitance move apart at the cap corners.
+and the wiring capacitance move apart at the cap corners. With the bias filter of the ripple
+row (R13) and the redrawn ring bias, the CI run reads first / settled: tt -0.033 / +0.254 and
+-0.078 / +0.312; ss -0.639 / +0.209 and -0.711 / +0.402; ff +0.464 / +0.280 and +0.584 /
++0.414; sf -0.016 / +0.330 and -0.182 / +0.242; fs +0.087 / +0.342 and +0.123 / +0.412 (0 and
+85 degC).
 
 Time step, extracted, gear: maxstep at the 30 degC period over 100, 200 and 500.
 

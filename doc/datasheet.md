@@ -36,7 +36,7 @@ section Accuracy with noise gives the sum. The analog core draws about 0.40 uW f
 | VDD | kt_core | supply | 1.8 V | drain of the rail follower and supply of the level shifter, about 120 nA at tt |
 | VSS | kt_core | ground | | analog ground, tied to the logic's ground |
 | OSC | kt_core | output | 1.8 V | ring frequency, 100 to 500 kHz, full swing; drives one sky130_fd_sc_hd input (the counter's first cell) |
-| VREG | kt_core | output | analog | local ring rail, 0.84 to 0.98 V; a probe pin that must not be loaded |
+| VREG | | 0.841 (sf) | 0.922 | 0.985 (fs) | V | extracted | CI |
 | CLK32K | kt_ctrl | input | 1.8 V | 32.768 kHz reference clock, free running |
 | RST_N | kt_ctrl | input | 1.8 V | asynchronous reset, active low |
 | START | kt_ctrl | input | 1.8 V | a rising edge starts a conversion |
@@ -78,34 +78,35 @@ typ is tt.
 
 | parameter | conditions | min | typ | max | unit | source | run |
 |---|---|---|---|---|---|---|---|
-| error after two-point trim | 0 to 85 degC, 30 samples a corner | -1.80 (fs) | -1.28 to +1.01 | +1.13 (ff) | degC | extracted | CI |
-| error after two-point trim | 0 to 85 degC in 1 degC steps, nominal, counts quantised | -1.01 (ss) | -0.27 to +0.19 | +0.19 (tt) | degC | model | `make model-sweep` |
-| error after trim over 20 to 70 degC | 30 samples a corner | -0.42 (sf) | -0.25 to +0.24 | +0.28 (sf) | degC | extracted | CI |
-| ring frequency | 0 to 85 degC, 1.62 to 1.98 V | 173.4 (ss, 0 degC, 1.62 V) | 226.5 (27 degC) | 325.6 (ff, 85 degC, 1.98 V) | kHz | extracted | CI |
-| ring frequency | 0 to 85 degC, each corner's supply | 172.9 (ss, 0 degC) | 200.6 to 285.7 | 324.6 (ff, 85 degC) | kHz | model | model bench |
-| ring frequency over samples | ss, 0 degC, 1.62 V / ff, 85 degC, 1.98 V | 102.5 | | 411.6 | kHz | extracted | CI |
-| slope (f70 - f30) / (40 K f50) | 30 samples a corner | 0.296 (fs) | 0.322 to 0.561 | 0.614 (sf) | %/K | extracted | CI |
-| reading shift, VDD 1.62 to 1.98 V | settled, 0 and 85 degC | +0.30 (sf, 85 degC) | +0.31 / +0.38 | +0.47 (fs, 85 degC) | degC | extracted | CI |
-| reading shift, 100 mVpp 1 MHz ripple | tt and ss | +0.40 (ss) | +0.42 | +0.42 (tt) | degC | extracted | CI |
-| analog power, level shifter included | each corner's supply and temperature | 0.288 (ss) | 0.402 | 0.709 (ff) | uW | extracted | Corners (tt also CI) |
-| core current I(VDDB) | | 92.1 (ss) | 101.2 | 114.6 (ff) | nA | extracted | CI |
-| VREG | | 0.845 (ff) | 0.922 | 0.982 (fs) | V | extracted | CI |
-| start-up time to 90% of final current | 10 us ramp to 1.62 V, 0 and 85 degC | 780 (ff, 85 degC) | 1183 / 890 | 1392 (sf, 0 degC) | us | extracted | CI |
-| start-up after a brown-out | 1.62 to 0.4 V for 50 us, 0 and 85 degC | 552 (ff, 85 degC) | 720 / 598 | 786 (sf, 0 degC) | us | extracted | CI |
-| count less f x window | 8-cycle window, d_cosim | -0.42 (ff) | -0.31 | +0.42 (fs) | counts | extracted | CI |
-| model frequency less the core's | 0, 15, 30, 50, 70, 85 degC | -0.201 (ff, 85 degC) | -0.115 to -0.043 | -0.002 (sf, 70 degC) | % | model against extracted | model bench |
-| model VREG less the core's | 0, 15, 30, 50, 70, 85 degC | -0.205 (fs, 70 degC) | -0.019 to +0.118 | +0.189 (ff, 15 degC) | mV | model against extracted | model bench |
-| least headroom beyond a knee | ss, sf, fs, ff | 0.111 (ff) | | | V | schematic | DC |
+| error after two-point trim | 0 to 85 degC, 30 samples a corner | -1.29 (ss) | -0.81 to +0.74 | +1.03 (ff) | degC | extracted | CI |
+| error after two-point trim | 0 to 85 degC in 1 degC steps, nominal, counts quantised | -0.87 (sf) | -0.33 to +0.36 | +0.36 (tt) | degC | model | `make model-sweep` |
+| error after trim over 20 to 70 degC | 30 samples a corner | -0.27 (sf) | -0.17 to +0.19 | +0.27 (ff) | degC | extracted | CI |
+| ring frequency | 0 to 85 degC, 1.62 to 1.98 V | 167.9 (ss, 0 degC, 1.62 V) | 223.2 (27 degC) | 325.7 (ff, 85 degC, 1.98 V) | kHz | extracted | CI |
+| ring frequency | 0 to 85 degC, each corner's supply | 167.9 (ss, 0 degC) | 197.8 to 281.5 | 325.2 (ff, 85 degC) | kHz | model | model bench |
+| ring frequency over samples | ss, 0 degC, 1.62 V / ff, 85 degC, 1.98 V | 126.2 | | 382.1 | kHz | extracted | CI |
+| slope (f70 - f30) / (40 K f50) | 30 samples a corner | 0.317 (fs) | 0.348 to 0.488 | 0.540 (sf) | %/K | extracted | CI |
+| reading shift, VDD 1.62 to 1.98 V | window opening at the step's end, 0 and 85 degC | -0.71 (ss, 85 degC) | -0.03 / -0.08 | +0.58 (ff, 85 degC) | degC | extracted | CI |
+| reading shift, VDD 1.62 to 1.98 V | settled, 0 and 85 degC | +0.21 (ss, 0 degC) | +0.25 / +0.31 | +0.41 (ff, 85 degC) | degC | extracted | CI |
+| reading shift, 100 mVpp 1 MHz ripple | tt and ss, first / settled window | +0.04 / +0.08 (ss) | +0.05 / +0.09 | +0.05 / +0.09 (tt) | degC | extracted | CI |
+| analog power, level shifter included | each corner's supply and temperature | 0.285 (ss) | 0.401 | 0.708 (ff) | uW | extracted | Corners (tt also CI) |
+| core current I(VDDB) | | 92.0 (ss) | 101.2 | 114.6 (ff) | nA | extracted | CI |
+| VREG | | 0.841 (sf) | 0.922 | 0.985 (fs) | V | extracted | CI |
+| start-up time to 90% of final current | 10 us ramp to 1.62 V, 0 and 85 degC | 742 (ff, 85 degC) | 1154 / 833 | 1356 (sf, 0 degC) | us | extracted | CI |
+| start-up after a brown-out | 1.62 to 0.4 V for 50 us, 0 and 85 degC | 167 (tt, 85 degC) | 389 / 167 | 400 (ff, 0 degC) | us | extracted | CI |
+| count less f x window | 8-cycle window, d_cosim | -0.57 (ff) | -0.49 | +0.52 (sf) | counts | extracted | CI |
+| model frequency less the core's | 0, 15, 30, 50, 70, 85 degC | -0.190 (ff, 85 degC) | -0.103 to -0.033 | +0.003 (ss, 30 degC) | % | model against extracted | model bench |
+| model VREG less the core's | 0, 15, 30, 50, 70, 85 degC | -0.166 (fs) | -0.000 to +0.139 | +0.237 (ss) | mV | model against extracted | model bench |
+| least headroom beyond a knee | ss, sf, fs, ff | 0.107 (fs) | | | V | schematic | DC |
 | level-shifter pull-down to pull-up ratio | fs, 1.98 V, 0 degC | 3.82 | | | | schematic | DC |
 | PTAT loop gain | 0 and 85 degC | 0.793 (ff, 85 degC) | 0.801 / 0.793 | 0.801 (sf, 0 degC) | | schematic | DC |
-| stray current on the PTAT and ring nodes | ff, 85 degC | | | 0.580 | % of IU | schematic | DC |
-| error after a one-point trim at 50 degC | tt, 30 samples, fixed slope | -18.4 | | +15.1 | degC | extracted | CI |
+| stray current on the PTAT and ring nodes | ff, 85 degC | | | 0.579 | % of IU | schematic | DC |
+| error after a one-point trim at 50 degC | tt, 30 samples, fixed slope | -7.8 | | +9.6 | degC | extracted | CI |
 | core area | | | 22,472 | | um2 | layout | `make layout` |
 
 Typ with two values is at 0 / 85 degC. Two rows miss the project's aims. The stray current on the
-PTAT and ring nodes is 0.580% of IU against the 0.08% budgeted for it, summed over every node of
+PTAT and ring nodes is 0.579% of IU against the 0.08% budgeted for it, summed over every node of
 the PTAT loop (0.211% on PG, VX, VY and the ring stage alone after three recorded attempts). The
-trim error at ff, where it matters most, stays within +-1.13 degC. The one-point
+trim error at ff, where it matters most, stays within +-1.03 degC. The one-point
 trim is far outside +-3 degC because the slope spreads widely over the samples, so you must use
 the two-point trim.
 
@@ -135,7 +136,7 @@ holds every conversion of the sweep.
 ## Conversion and trim
 
 A conversion counts rising edges of OSC over 256 cycles of CLK32K (7.8125 ms). The count N is
-about 1,570 at 0 degC and 2,240 at 85 degC at tt, and stays under the counter's 4,095 at every
+about 1,550 at 0 degC and 2,200 at 85 degC at tt, and stays under the counter's 4,095 at every
 corner.
 
 You trim each part once, at two temperatures:
@@ -154,8 +155,8 @@ curvature of the frequency against temperature. The reading is linear in N, not 
 the two curvatures partly cancel in N.
 
 The trim holds over the mismatch samples at every corner (CI, 30 samples a corner). A one-point
-trim with a fixed slope does not reach +-3 degC, because the slope spreads from 0.30 to
-0.61 %/K over the samples.
+trim with a fixed slope does not reach +-3 degC, because the slope spreads from 0.32 to
+0.54 %/K over the samples.
 
 ## START and DONE timing
 
@@ -177,16 +178,16 @@ each, so both ends of the window are seen two OSC edges late and the two delays 
 
 ## Resolution and noise
 
-One count is 40 / (N70 - N30) degC. From the nominal extracted runs at each corner's supply
-(Corners run of the osc bench):
+One count is 40 / (N70 - N30) degC. From the osc bench's extracted runs at each corner's supply
+in CI, N = f x 7.8125 ms:
 
 | corner | N30 | N70 | one count |
 |---|---|---|---|
-| tt, 1.8 V | 1796 | 2110 | 0.127 degC |
-| ss, 1.62 V | 1562 | 1846 | 0.141 degC |
-| ff, 1.98 V | 2056 | 2407 | 0.114 degC |
-| sf, 1.62 V | 1951 | 2342 | 0.102 degC |
-| fs, 1.62 V | 1614 | 1873 | 0.154 degC |
+| tt, 1.8 V | 1765 | 2076 | 0.129 degC |
+| ss, 1.62 V | 1507 | 1778 | 0.148 degC |
+| ff, 1.98 V | 2050 | 2403 | 0.113 degC |
+| sf, 1.62 V | 1928 | 2316 | 0.103 degC |
+| fs, 1.62 V | 1583 | 1837 | 0.158 degC |
 
 The reading's noise is an estimate, because ngspice has no periodic noise analysis and its
 devices are silent in a transient. `benches/noise.sp` takes the noise of the starve pfets' gate
@@ -279,7 +280,7 @@ The core reaches 90% of its final current, with the ring running, within
 ## Integration notes
 
 - **Shared rail.** VDDB and VDD may share the 1.8 V rail with switching logic. 100 mVpp of 1 MHz
-  square ripple through 20 ohm shifts the reading by at most 0.42 degC (tt, extracted, CI).
+  square ripple through 20 ohm shifts the reading by at most 0.09 degC (tt, extracted, CI).
   The PTAT source and the start-up run from VDDBF behind the core's filter (about 0.2 Mohm and
   6.8 pF), so the rail's fast edges reach them slowed to about 1.3 us, and VDD feeds only the
   follower's drain and the level shifter. The filter drops about 15 mV, so route VDDB to the
