@@ -57,7 +57,7 @@ power and the typ bench at tt).
 | count_error | - | -0.40 (ss) | -0.57 (ff) | +-1 count |
 | main_function_typ (tt) | - | +0.16 | -0.49 | +-1 count |
 | typ_frequency (own row, tt) | - | 273.77 kHz | 223.17 kHz | 100 to 500 kHz |
-| supply_shift (larger of first and settled window) | - | +0.469 degC settled (fs, 85 degC), before R29 | -0.711 degC first (ss, 85 degC); settled +0.414 (ff, 85 degC) | +-1.0 degC |
+| supply_shift (larger of first and settled window) | - | -3.965 degC first (ss, 85 degC), missed: XCDX is matched to PG's drawn strays, which the schematic lacks; settled +0.410 (fs, 85 degC) | -0.711 degC first (ss, 85 degC); settled +0.414 (ff, 85 degC) | +-1.0 degC |
 | ripple_shift (tt, ss) | - | +0.226 degC (tt) | +0.088 degC (tt) | +-0.5 degC |
 | analog_power (tt) | - | 0.388 uW | 0.401 uW | <= 0.8 uW |
 | startup_time | - | 1272.4 us (sf, 0 degC) | 1355.6 us (sf, 0 degC) | <= 2000 us |
@@ -77,8 +77,9 @@ power and the typ bench at tt).
 | slope (stretch) | - | 0.286 %/K (fs); 99 of 150 under | 0.317 %/K (fs); 66 of 150 under | >= 0.4 %/K, missed |
 
 The schematic column of the transient rows is from before the bias filter and the redrawn ring
-bias (R13, R30) and was not run again; the DC rows and the extracted column are the CI run of
-this design. The schematic carries none of the drawn wiring, so its ring runs about 20% faster
+bias (R13, R30) and was not run again, except supply_shift (`signoff sim
+signoff/kavel_therm.toml supply --schematic`); the DC rows and the extracted column are the CI
+run of this design. The schematic carries none of the drawn wiring, so its ring runs about 20% faster
 than the extracted core's. On it one of the 30 samples at ff reads 507.5 kHz at 85 degC; the row
 f85_ff_samples is the drawn ring's and holds on the extracted core, 382.1 kHz at most. The model
 carries the drawn ring's wiring (34.0 fF on N1, N2 and RO, read from the extracted netlist), so it

@@ -68,6 +68,15 @@ fix now in the sources. Newest last within each block.
   0.04 / 0.08 at ss (first / settled). A 0.42/8 pfet with 5.1 pF read lower but dropped twice as much
   and took the headroom row to 0.092 V at fs.
 
+- **The schematic misses the supply row's first window by 2.4 to 4.0 degC.** XCDX returns the
+  charge of PG's drawn strays (wiring to VSS-side nets, XNCX's drain junction), which the block
+  netlists do not carry. On the schematic it therefore returns charge that nothing took, and the
+  window that opens at the step's end reads -2.43 (ff, 0 degC) to -3.97 degC (ss, 85 degC),
+  while the settled window reads +0.24 to +0.41 degC (`signoff sim signoff/kavel_therm.toml
+  supply --schematic`, five corners, 0 and 85 degC). The row is judged on the extracted core,
+  where it is met. Open on the schematic: a schematic-level estimate of PG's strays would make
+  the two views agree.
+
 ## kt_startup
 - **A pfet kick could not start the core.** A pfet kick gated by the sense node S could pull PG
   no lower than S + |Vth|, about 1.1 V: not enough to turn the mirror on. Fix: an nfet kick
