@@ -226,7 +226,9 @@ Attempts at rows that are still unmet are in ``doc/attempts.md``, and design fai
        signoff/kavel_therm.toml supply --corner fs --at temp=85 --at windows_after=9``). CI,
        with the bias filter of R13: first window -0.711 (ss, 85 degC) to +0.584 degC (ff, 85
        degC), settled +0.209 to +0.414 degC. Met, and within the aim of +-0.5 degC except the
-       first window at ss, 0 and 85 degC, and ff, 85 degC.
+       first window at ss, 0 and 85 degC, and ff, 85 degC. On the schematic, which lacks the
+       drawn strays that XCDX is matched to, the first window reads -2.43 to -3.97 degC
+       (``signoff sim signoff/kavel_therm.toml supply --schematic``); open there.
    * - R30
      - The accuracy left no room for the reading's noise, and the trim supply was not stated.
      - medium
