@@ -3,14 +3,14 @@
 
 import os
 import re
-import subprocess
 import sys
 
 sys.dont_write_bytecode = True
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path[:0] = [os.path.join(ROOT, "benches"), os.path.join(ROOT, "model")]
 
 import kt_read  # noqa: E402
+from model_bench import BenchError, Run  # noqa: E402
 
 # The sample of least slope at each corner, from the CI trim bench: seed, slope (%/K), f30 and
 # f70 (kHz). Signoff seeds sample N of a row with samples with N itself.
@@ -21,8 +21,6 @@ SAMPLES = {
 # The shift benches read f30 and f70 over one window, the trim bench over 20 periods, and the
 # ripple bench at 1.8 V; on the same sample f70 - f30 agrees within this share.
 SLOPE_TOL = 0.03
-SPICE_FAILED = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|"
-                          r"singular matrix|unable to open|no such command", re.I)
 
 
 def fail(message):
@@ -43,42 +41,28 @@ def sample_header(header, seed, out):
         fh.write(text)
 
 
-def deck(bench, header, netlist, out):
-    """The bench's deck with the sample's header and the extracted core in place of its include."""
-    with open(os.path.join(ROOT, "benches", bench + ".sp")) as fh:
-        lines = fh.read().splitlines()
-    text = [lines[0], f".include {header}", f".include {netlist}"]
-    text += [line for line in lines[1:] if not re.match(r"\s*\.include\s+design/", line, re.I)]
-    with open(out, "w") as fh:
-        fh.write("\n".join(text) + "\n")
-
-
 def main():
     bench = sys.argv[1]
     if bench not in ("supply", "ripple"):
         fail(f"no shift bench called {bench!r}")
     try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        corner = os.environ["SIGNOFF_CORNER"]
-    except KeyError as error:
-        fail(f"signoff's setting {error} is missing")
+        run = Run()
+    except BenchError as error:
+        fail(str(error))
+    folder, corner = run.dir, run.corner
     if corner not in SAMPLES:
         fail(f"no low-slope sample is recorded for corner {corner}")
     seed, trim_slope, f30, f70 = SAMPLES[corner]
 
     # Write the sample's deck and run it
     print(f"{bench} on sample {seed} at {corner}", file=sys.stderr)
-    sample_header(header, seed, os.path.join(folder, "header_sample.spice"))
-    deck(bench, "header_sample.spice", netlist, os.path.join(folder, bench + "_sample.sp"))
-    done = subprocess.run(["ngspice", "-b", bench + "_sample.sp"], cwd=folder,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    with open(os.path.join(folder, bench + "_sample.log"), "w") as fh:
-        fh.write(done.stdout)
-    bad = [line.strip() for line in done.stdout.splitlines() if SPICE_FAILED.search(line)]
-    if done.returncode or bad:
-        fail(f"ngspice failed ({'; '.join(bad[:2]) or 'exit code'})")
+    sample = run.path("header_sample.spice")
+    sample_header(run.header, seed, sample)
+    run.header = sample
+    try:
+        run.spice(bench)
+    except BenchError as error:
+        fail(str(error))
 
     # Read it as the bench's own post does, and check that the draw is the sample's
     os.chdir(folder)
