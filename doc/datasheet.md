@@ -36,7 +36,7 @@ section Accuracy with noise gives the sum. The analog core draws about 0.40 uW f
 | VDD | kt_core | supply | 1.8 V | drain of the rail follower and supply of the level shifter, about 120 nA at tt |
 | VSS | kt_core | ground | | analog ground, tied to the logic's ground |
 | OSC | kt_core | output | 1.8 V | ring frequency, 100 to 500 kHz, full swing; drives one sky130_fd_sc_hd input (the counter's first cell) |
-| VREG | | 0.841 (sf) | 0.922 | 0.985 (fs) | V | extracted | CI |
+| VREG | kt_core | output | about 0.92 V | local rail of the ring, a probe for characterisation; leave it unconnected, or connect only a high-impedance probe |
 | CLK32K | kt_ctrl | input | 1.8 V | 32.768 kHz reference clock, free running |
 | RST_N | kt_ctrl | input | 1.8 V | asynchronous reset, active low |
 | START | kt_ctrl | input | 1.8 V | a rising edge starts a conversion |
